@@ -1,0 +1,41 @@
+# ratcsa
+
+ratcsa is a Tcl library of Magic 8.3 layout generators for the SkyWater sky130A process, and the first block built with it: the PASA, the preamplifier and shaping amplifier at the front of a gaseous-detector readout channel. The generators draw multi-finger MOSFETs, guard rings and cap_mim_m3_1 arrays straight from the kit's layers, from one table of design rules, and the block's cells are laid out with them, extracted and signed off.
+
+The first cell is the charge-sensitive preamplifier (CSA) with its feedback capacitor and feedback transistor. The rest of the chain follows as schematics and then layouts. doc/pasa.rst is the datasheet and doc/design_review.rst the project's design review table.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | runs the generators and the layout scripts, and the Tcl test suites |
+| netgen | LVS inside `signoff` |
+| ngspice 45 | benches and the project's own checks |
+| KLayout | the kit's DRC deck inside `signoff` |
+| Tcl 8.6 with tcllib | the test runner and the own checks |
+| the sky130A kit in `$PDK_ROOT` | layers, rules, device models |
+| `signoff` | the project's sign-off command |
+
+`signoff` is the sign-off of this project. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+## Commands
+
+    make          # builds every layout under build/ and runs signoff run signoff/pasa.toml
+    make test     # builds the layouts, runs the Tcl suites and the own checks, then signoff run
+
+.ci/run installs the Debian packages it needs and calls `make test` with an empty HOME.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| ratcsa/ | the Tcl package: design rules, generators and routing helpers |
+| cells/ | hand-written SPICE schematics, one per cell |
+| layout/ | one Magic Tcl script per cell, building its layout with ratcsa |
+| benches/ | ngspice benches with their control scripts |
+| checks/ | the project's own checks in Tcl |
+| signoff/ | pasa.toml, the locked specification pasa.limits.toml, and pending |
+| tests/ | tcltest suites, cases/ (inputs the project writes), fixtures/ (files taken from elsewhere), faults/ (planted faults) and misses (failing cases kept) |
+| doc/ | datasheet and design review |
+
+Nothing under build/ is committed.
