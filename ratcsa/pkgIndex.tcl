@@ -1,0 +1,1 @@
+package ifneeded ratcsa 0.1 [list source [file join $dir ratcsa.tcl]]
