@@ -23,7 +23,7 @@ set wiring {
 }
 
 # Spines of the two channels, nearest the devices first
-set leftSpines {OUT IN X Y VCASN VCASP VBP VSS}
+set leftSpines {OUT X Y VCASN VCASP VBP IN VSS}
 set rightSpines {VSS VDD BIASDECAY}
 
 set ports {IN OUT BIASDECAY VBP VCASP VCASN VDD VSS}

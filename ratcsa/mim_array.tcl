@@ -133,13 +133,13 @@ proc ratcsa::mim_array {params} {
 
     # GRID
     set count [tcl::mathop::+ {*}[dict values $caps]]
-    set nets {}
+    # The dummy track and spine run between the top and the bottom plates,
+    # as a shield between them
+    set nets [lmap cap [dict keys $caps] {string cat $cap .top}]
     if {$dummies} {
         lappend nets dummy
     }
-    dict for {cap -} $caps {
-        lappend nets $cap.top $cap.bot
-    }
+    lappend nets {*}[lmap cap [dict keys $caps] {string cat $cap .bot}]
     set best {}
     for {set rows 1} {$rows <= $count} {incr rows} {
         set columns [expr {($count + $rows - 1) / $rows}]
@@ -231,7 +231,16 @@ proc ratcsa::mim_array {params} {
             set bottomX [expr {$tabX + $island + [U m3.space]}]
             set bottomTab [list $bottomX [expr {$bottomY - $island / 2}] [expr {$bottomX + $island}] \
                 [expr {$y - $plate}]]
-            lappend units [dict create capm $capm top $topTab bottom $bottomTab]
+            # The top plate is contacted by one row along its south edge, over
+            # the tab. Magic's extraction counts met4 over met3 as coupling
+            # even where the MIM lies between them, about 8 fF on a 10 um
+            # unit whose plate is all met4, all of it in parallel with the
+            # capacitor.
+            set enclosure [U capm.contact_enclosure]
+            set contact [list [expr {$x + $enclosure}] [expr {$y + $enclosure}] \
+                [expr {$x + $uw - $enclosure}] [expr {$y + $enclosure + [U capm.contact_size]}]]
+            set strip [list $x $y [expr {$x + $uw}] [expr {[lindex $contact 3] + $enclosure}]]
+            lappend units [dict create capm $capm top $topTab bottom $bottomTab contact $contact strip $strip]
             lappend islands [list $tabX [expr {$topY - $island / 2}] [expr {$tabX + $island}] \
                 [expr {$topY - $island / 2 + $island}]]
             foreach net [list $topNet $bottomNet] centreX [list [expr {$tabX + $island / 2}] \
@@ -266,7 +275,7 @@ proc ratcsa::mim_array {params} {
             PaintBox met3 [Grow $capm $plate]
             PaintBox met3 [dict get $unit bottom]
             PaintBox mimcap $capm
-            PaintBox met4 $capm
+            PaintBox met4 [dict get $unit strip]
             PaintBox met4 [dict get $unit top]
         }
         foreach box $islands {
@@ -288,7 +297,7 @@ proc ratcsa::mim_array {params} {
             Paint via2 $viaX [expr {$y - $track / 2}] [expr {$viaX + $track}] [expr {$y - $track / 2 + $track}]
         }
         foreach unit $units {
-            PaintBox mimcc [Grow [dict get $unit capm] [expr {-[U capm.contact_enclosure]}]]
+            PaintBox mimcc [dict get $unit contact]
         }
         foreach centre $viasBelow {
             lassign $centre cx cy

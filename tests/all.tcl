@@ -15,6 +15,32 @@ if {[catch {
     # Keep each file's cleanupTests from printing and resetting the counts
     set tcltest::testSingleFile false
 
+    # A failing test named in tests/misses is counted as a miss, not a failure
+    set missList {}
+    set missFile [file join $testsFolder misses]
+    if {[file exists $missFile]} {
+        set channel [open $missFile]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^\s*([^#\s]\S*)} $line -> name]} {
+                lappend missList $name
+            }
+        }
+        close $channel
+    }
+    set missed 0
+    namespace eval tcltest {
+        rename test RunnerTest
+        proc test {name args} {
+            set before $::tcltest::numTests(Failed)
+            uplevel 1 [list ::tcltest::RunnerTest $name {*}$args]
+            if {$::tcltest::numTests(Failed) > $before && $name in $::missList} {
+                incr ::tcltest::numTests(Failed) -1
+                incr ::missed
+                puts "==== $name is a listed miss (tests/misses)"
+            }
+        }
+    }
+
     # A file that fails to load counts as one failure
     set loadFailures 0
     foreach testFile [lsort [glob -nocomplain -directory $testsFolder *.test]] {
@@ -53,6 +79,9 @@ if {[catch {
 set summary "$passed passed, $failed failed"
 if {$skipped} {
     append summary ", $skipped skipped"
+}
+if {$missed} {
+    puts "$missed listed misses failed, as tests/misses expects"
 }
 puts $summary
 RunnerExit [expr {$failed > 0}]

@@ -90,6 +90,44 @@ proc check::devices {cell} {
     return [spice_devices [file join $folder $cell.spice]]
 }
 
+# Coupling capacitance between two nets of cell, in fF, summed over the
+# capacitors that Magic extracts between them; 0 when there is none
+proc check::coupling {cell first second} {
+    variable build
+    set folder [file join $build extract]
+    file mkdir $folder
+    load $cell
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        extract all
+        ext2spice default
+        ext2spice hierarchy off
+        ext2spice cthresh 0
+        ext2spice -o $cell.couplings.spice
+    } message]
+    cd $here
+    if {$failed} {
+        error "extraction of $cell failed: $message"
+    }
+    set handle [open [file join $folder $cell.couplings.spice]]
+    set text [read $handle]
+    close $handle
+    set total 0.0
+    set nets [lsort [list $first $second]]
+    foreach line [split $text \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-z]*)} $line -> a b value unit]} {
+            continue
+        }
+        if {[lsort [list $a $b]] ne $nets} {
+            continue
+        }
+        set scale [dict get {"" 1e15 f 1 p 1e3 a 1e-3} $unit]
+        set total [expr {$total + $value * $scale}]
+    }
+    return $total
+}
+
 proc check::spice_devices {file} {
     set handle [open $file]
     set text [read $handle]

@@ -160,7 +160,18 @@ test mim_array-terminals {terminals: top plates on met4, bottom plates on met3, 
             [check::covered [check::internal [dict get $terminal box]] $rects]
     }
     set found
-} -result {dummy met3 1 1 a.top met4 1 1 a.bot met3 1 1 b.top met4 1 1 b.bot met3 1 1}
+} -result {a.top met4 1 1 b.top met4 1 1 dummy met3 1 1 a.bot met3 1 1 b.bot met3 1 1}
+
+# PARASITICS
+
+# Wiring between the plates of one capacitor adds to it. An all-met4 top
+# plate gave 26.8 fF on cf 2 in Magic's extraction, which counts met4 over
+# met3 even where the MIM lies between them.
+test mim_array-coupling-cf {cf 2 with dummies: under 1% of its capacitance between its plates} -body {
+    set top [check::wrap $check::small]
+    set femto [check::coupling $top cf_top cf_bot]
+    expr {$femto > 0 && $femto < 0.01 * 2 * 206}
+} -result 1
 
 # DRC
 

@@ -1,0 +1,96 @@
+source [file join [file dirname [info script]] .. .. checks csa_levels.tcl]
+
+namespace eval study {
+    variable root $csa_levels::root
+    variable corners {ss_hot ff_cold tt}
+    variable inputs {nfet_01v8 nfet_01v8_lvt}
+}
+
+proc study::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# The cell with its input device changed to the given model.
+proc study::variant {cell model} {
+    if {![regsub -line -nocase {^(XMin\s.*\s)sky130_fd_pr__\S+} $cell "\\1sky130_fd_pr__$model" result]} {
+        error "the cell has no input device XMin"
+    }
+    return $result
+}
+
+proc study::run {corner model cell folder} {
+    variable root
+    lassign [dict get $csa_levels::corners $corner] process temp
+    set body [join [lrange [split [slurp [file join $root benches study csa_study.sp]] \n] 1 end] \n]
+    set body [string map [list INPUT_MODEL sky130_fd_pr__$model] $body]
+    file mkdir $folder
+    set path [file join $folder ${corner}_$model.sp]
+    set handle [open $path w]
+    puts -nonewline $handle "[csa_levels::kit_header $process $temp]$cell\n[csa_levels::inline $body]"
+    close $handle
+    set output [csa_levels::ngspice $path]
+    set result {}
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    foreach line [split $output \n] {
+        if {[regexp "^biasdecay_v = ($number)" $line -> value]} {
+            dict set result biasdecay $value
+        } elseif {[regexp "^study op in ($number) id ($number) gm ($number) vdsat ($number) cgg ($number)" $line -> in id gm vdsat cgg]} {
+            dict set result op [dict create in $in id $id gm $gm vdsat $vdsat cgg $cgg]
+        } elseif {[regexp "^study peak_per_e ($number)" $line -> value]} {
+            dict set result peak $value
+        } elseif {[regexp "^study enc (\\S+) ($number)" $line -> band value]} {
+            dict set result enc $band $value
+        } elseif {[regexp "^study share (\\S+) ($number)" $line -> source value]} {
+            dict set result share $source $value
+        }
+    }
+    foreach key {biasdecay op peak enc share} {
+        if {![dict exists $result $key]} {
+            error "no $key in the output of $path"
+        }
+    }
+    return $result
+}
+
+proc study::main {} {
+    variable root
+    variable corners
+    variable inputs
+    set cell [slurp [file join $root cells csa.spice]]
+    set folder [file join $root build study]
+    foreach corner $corners {
+        foreach model $inputs {
+            set variant [variant $cell $model]
+            set result [run $corner $model $variant $folder]
+            lassign [csa_levels::run_corner $corner $variant [file join $folder levels_$model]] levels
+            set op [dict get $result op]
+            puts "== $corner, input $model, Mf at 1 MOhm (BIASDECAY [format %.4f [dict get $result biasdecay]] V)"
+            puts [format "IN %.4f V, Id %.1f uA, gm %.3f mS, gm/Id %.2f /V, Vdsat %.1f mV, Cgg %.3f pF" \
+                [dict get $op in] [expr {[dict get $op id] * 1e6}] [expr {[dict get $op gm] * 1e3}] \
+                [expr {[dict get $op gm] / [dict get $op id]}] [expr {[dict get $op vdsat] * 1e3}] \
+                [expr {[dict get $op cgg] * 1e12}]]
+            foreach device $csa_levels::devices {
+                set line [format "%-5s Vds - Vdsat (mV):" $device]
+                foreach point $csa_levels::points {
+                    append line [format " %s %.1f" $point [expr {[csa_levels::headroom [dict get $levels $point $device]] * 1e3}]]
+                }
+                puts $line
+            }
+            puts [format "shaped peak %.4g uV per electron" [expr {[dict get $result peak] * 1e6}]]
+            dict for {band value} [dict get $result enc] {
+                puts [format "ENC %s %.1f e-" $band $value]
+            }
+            dict for {source value} [dict get $result share] {
+                puts [format "  share %-14s %.1f e-" $source $value]
+            }
+        }
+    }
+}
+
+if {[catch study::main message]} {
+    puts "FAIL: $message"
+    exit 1
+}

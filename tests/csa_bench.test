@@ -1,0 +1,364 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. checks csa_levels.tcl]
+
+namespace eval csa_bench {
+    variable root $csa_levels::root
+    variable folder [file join $root build tests csa_bench]
+    variable rf_target 1e6
+    variable detector 12e-12
+    variable tolerance 0.02
+    # kit card of cap_mim_m3_1: 2 fF/um2 on a side grown by 0.15 um
+    variable cf_reference [expr {2 * 2e-15 * (10 + 0.15) ** 2}]
+    variable charge 10e-15
+    variable sample1 100e-9
+    variable sample2 200e-9
+    variable pulse_centre 0.55e-9
+    variable rest 0.6
+    variable vdd 1.8
+}
+
+proc csa_bench::slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# SPICE NUMBERS
+proc csa_bench::spice_value {text} {
+    set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
+        error "not a number: $text"
+    }
+    set suffix [string tolower $suffix]
+    foreach {name scale} $scales {
+        if {$suffix ne "" && [string first $name $suffix] == 0} {
+            return [expr {$number * $scale}]
+        }
+    }
+    if {$suffix ne ""} {
+        error "unknown suffix in $text"
+    }
+    return [expr {double($number)}]
+}
+
+# Parameters of a stand-in, read from its .param lines.
+proc csa_bench::parameters {path} {
+    set result {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
+            foreach {name value} [regsub -all {\s*=\s*} $assignments " "] {
+                dict set result $name [spice_value $value]
+            }
+        }
+    }
+    foreach name {a0 fu fp2 cf kminus kplus r0 v0 vs twopi} {
+        if {![dict exists $result $name]} {
+            error "$path sets no $name"
+        }
+    }
+    return $result
+}
+
+# COMPLEX ARITHMETIC
+proc csa_bench::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc csa_bench::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc csa_bench::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+# HAND CALCULATION
+# With A(s) = a0 / ((1 + s/w1)(1 + s/wp2)) and Yf = 1/Rf + s Cf, node IN
+# gives Vloop / I = -1 / D(s), D = Yf (1 + 1/A) + s Cd / A. s is complex.
+proc csa_bench::denominator {p rf s} {
+    variable detector
+    set w1 [expr {2 * acos(-1) * [dict get $p fu] / [dict get $p a0]}]
+    set wp2 [expr {2 * acos(-1) * [dict get $p fp2]}]
+    set inverse_gain [cmul [list [expr {1 + [lindex $s 0] / $w1}] [expr {[lindex $s 1] / $w1}]] \
+        [list [expr {(1 + [lindex $s 0] / $wp2) / [dict get $p a0]}] [expr {[lindex $s 1] / $wp2 / [dict get $p a0]}]]]
+    set feedback [list [expr {1 / $rf + [lindex $s 0] * [dict get $p cf]}] [expr {[lindex $s 1] * [dict get $p cf]}]]
+    set detector_admittance [list [expr {[lindex $s 0] * $detector}] [expr {[lindex $s 1] * $detector}]]
+    return [cadd [cmul $feedback [cadd {1 0} $inverse_gain]] [cmul $detector_admittance $inverse_gain]]
+}
+
+# Slow real pole of the loop (near -1/(Rf Cf)) and dD/ds there, by Newton.
+proc csa_bench::slow_pole {p rf} {
+    set s [expr {-1 / ($rf * [dict get $p cf])}]
+    for {set step 0} {$step < 50} {incr step} {
+        set h [expr {abs($s) * 1e-6}]
+        set value [lindex [denominator $p $rf [list $s 0]] 0]
+        set slope [expr {([lindex [denominator $p $rf [list [expr {$s + $h}] 0]] 0] \
+            - [lindex [denominator $p $rf [list [expr {$s - $h}] 0]] 0]) / (2 * $h)}]
+        set next [expr {$s - $value / $slope}]
+        if {abs($next - $s) < 1e-12 * abs($s)} {
+            return [list $next $slope]
+        }
+        set s $next
+    }
+    error "no slow pole"
+}
+
+proc csa_bench::expected {p} {
+    variable rf_target
+    variable cf_reference
+    variable charge
+    variable sample1
+    variable sample2
+    variable pulse_centre
+    variable rest
+    variable vdd
+    set a0 [dict get $p a0]
+    set average [expr {([dict get $p kplus] + [dict get $p kminus]) / 2}]
+    # the search sets V(OUT,IN) per unit current, Rf (k a0 + 1) / (a0 + 1)
+    set scale [expr {($average * $a0 + 1) / ($a0 + 1)}]
+    set rf [expr {$rf_target / $scale}]
+    set result [dict create]
+    dict set result biasdecay_v [expr {[dict get $p v0] - [dict get $p vs] * log($rf / [dict get $p r0])}]
+    set rf_top [expr {[dict get $p r0] * exp(-($vdd - [dict get $p v0]) / [dict get $p vs])}]
+    dict set result rf_top_kohm [expr {$rf_top * $scale / 1e3}]
+    dict set result cf_ff [expr {$cf_reference * 1e15}]
+
+    # charge: after the loop settles, Vloop = -Q exp(p t) / D'(p). The whole
+    # response integrates to -Q / D(0), so v + (1/tau) times its integral
+    # to t1 is -p Q / D(0) once the fast poles have died away.
+    lassign [slow_pole $p $rf] pole slope
+    set dc [expr {1.0 / [lindex [denominator $p $rf {0 0}] 0]}]
+    foreach {sign gain name} [list 1 [dict get $p kminus] plus -1 [dict get $p kplus] minus] {
+        set step [expr {-$sign * $charge * $gain / $slope}]
+        set whole [expr {-$sign * $charge * $gain * $dc}]
+        dict set result base_$name $rest
+        dict set result y1_$name [expr {$rest + $step * exp($pole * $sample1)}]
+        dict set result y2_$name [expr {$rest + $step * exp($pole * $sample2)}]
+        dict set result area_$name [expr {$rest * ($sample1 + $pulse_centre) + $whole \
+            + $step * exp($pole * $sample1) / $pole}]
+        dict set result gain_err_${name}_pct [expr {100 * (-$pole * $gain * $dc * $cf_reference - 1)}]
+    }
+    set plus [dict get $result gain_err_plus_pct]
+    set minus [dict get $result gain_err_minus_pct]
+    dict set result gain_err_pct [expr {abs($minus) > abs($plus) ? $minus : $plus}]
+
+    # peaking on the bench's grid, 50 points a decade from 1 Hz to 1 GHz
+    set reference {}
+    set peak -1e9
+    for {set k 0} {$k <= 450} {incr k} {
+        set omega [expr {2 * acos(-1) * 10 ** ($k / 50.0)}]
+        set response [expr {$average / [cabs [denominator $p $rf [list 0 $omega]]]}]
+        if {$reference eq ""} {
+            set reference $response
+        }
+        set ideal [expr {$reference / sqrt(1 + ($omega * $reference * $cf_reference) ** 2)}]
+        set excess [expr {20 * log10($response / $ideal)}]
+        if {$k == 0} {
+            set lowest $excess
+        }
+        set peak [expr {max($peak, $excess - $lowest)}]
+    }
+    dict set result peak_db $peak
+    return $result
+}
+
+# DECK AND RUN
+# The deck is built as signoff builds it: kit models of the corner, the
+# cell, then the bench with its includes inlined and without its title.
+proc csa_bench::deck {cell bench {rf_target ""}} {
+    if {$rf_target eq ""} {
+        set rf_target $csa_bench::rf_target
+    }
+    set body [join [lrange [split $bench \n] 1 end] \n]
+    set body [regsub {\.end\s*$} [csa_levels::inline $body] ""]
+    return "[csa_levels::kit_header tt 27]$cell\n$body.param rf_target=$rf_target\n.end\n"
+}
+
+proc csa_bench::run {name cell bench {rf_target ""}} {
+    variable folder
+    file mkdir $folder
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts -nonewline $handle [deck $cell $bench $rf_target]
+    close $handle
+    return [csa_levels::ngspice $path]
+}
+
+proc csa_bench::bench {} {
+    variable root
+    return [slurp [file join $root benches csa.sp]]
+}
+
+# Replaces one exact line of the bench; fails when the line is not there.
+proc csa_bench::patch {bench old new} {
+    set count [regsub -all -line "^[regsub -all {[][\\$^.*+?(){}|]} $old {\\&}]\$" $bench [string map {\\ \\\\ & \\&} $new] result]
+    if {$count != 1} {
+        error "the bench has $count lines '$old'"
+    }
+    return $result
+}
+
+# FIGURES
+# Every 'name = value' line, the value kept as printed.
+proc csa_bench::figures {output} {
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
+# Problems of the printed figures against the hand calculation: a figure
+# missing, printed twice, not a finite number, unexpected, or off by more
+# than the tolerance.
+proc csa_bench::compare {printed expected} {
+    variable tolerance
+    set problems {}
+    dict for {name value} $expected {
+        if {![dict exists $printed $name]} {
+            lappend problems "$name missing"
+            continue
+        }
+        set values [dict get $printed $name]
+        if {[llength $values] != 1} {
+            lappend problems "$name printed [llength $values] times"
+            continue
+        }
+        set text [lindex $values 0]
+        if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+            lappend problems "$name is '$text'"
+            continue
+        }
+        if {abs($text - $value) > $tolerance * abs($value)} {
+            lappend problems [format "%s is %s against %.6g" $name $text $value]
+        }
+    }
+    dict for {name values} $printed {
+        if {![dict exists $expected $name]} {
+            lappend problems "$name printed but not expected"
+        }
+    }
+    return $problems
+}
+
+proc csa_bench::check {case {bench ""}} {
+    variable root
+    if {$bench eq ""} {
+        set bench [bench]
+    }
+    set path [file join $root tests cases csa_standin_$case.spice]
+    set output [run $case [slurp $path] $bench]
+    return [compare [figures $output] [expected [parameters $path]]]
+}
+
+# STAND-INS AGAINST THE HAND CALCULATION
+foreach case {asym_plus_worse asym_minus_worse gain_low gain_high peaking slow_rise} {
+    test csa_bench-standin-$case "bench figures of stand-in $case match the hand calculation" -body {
+        csa_bench::check $case
+    } -result {}
+}
+
+test csa_bench-hand-order "the hand calculation prints the farther gain error in both orders" -body {
+    set first [csa_bench::expected [csa_bench::parameters [file join $csa_bench::root tests cases csa_standin_asym_plus_worse.spice]]]
+    set second [csa_bench::expected [csa_bench::parameters [file join $csa_bench::root tests cases csa_standin_asym_minus_worse.spice]]]
+    list [format %.1f [dict get $first gain_err_pct]] [format %.1f [dict get $second gain_err_pct]]
+} -result {-3.0 -3.0}
+
+test csa_bench-hand-limits "the limit stand-ins lie just past the rows' limits" -body {
+    set result {}
+    foreach case {gain_low gain_high} {
+        lappend result [format %.1f [dict get [csa_bench::expected [csa_bench::parameters \
+            [file join $csa_bench::root tests cases csa_standin_$case.spice]]] gain_err_pct]]
+    }
+    set peak [dict get [csa_bench::expected [csa_bench::parameters \
+        [file join $csa_bench::root tests cases csa_standin_peaking.spice]]] peak_db]
+    lappend result [expr {$peak > 1 && $peak < 1.1}]
+} -result {-5.1 5.1 1}
+
+# PATCHED MEASURES MUST FAIL
+test csa_bench-patch-sign "a flipped sign of the positive charge fails" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {let err_plus = 100 * (step_plus * cf / (-qpulse) - 1)} \
+        {let err_plus = 100 * (step_plus * cf / qpulse - 1)}]
+    expr {[llength [csa_bench::check asym_plus_worse $bench]] > 0}
+} -result 1
+
+test csa_bench-patch-smaller "taking the smaller gain error fails" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {if abs(err_minus) gt abs(err_plus)} \
+        {if abs(err_minus) lt abs(err_plus)}]
+    expr {[llength [csa_bench::check asym_plus_worse $bench]] > 0}
+} -result 1
+
+test csa_bench-patch-greatest "taking the greatest gain error instead of the farthest fails" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {if abs(err_minus) gt abs(err_plus)} \
+        {if err_minus gt err_plus}]
+    expr {[llength [csa_bench::check asym_plus_worse $bench]] > 0}
+} -result 1
+
+test csa_bench-patch-least "taking the least gain error instead of the farthest fails" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {if abs(err_minus) gt abs(err_plus)} \
+        {if err_minus lt err_plus}]
+    expr {[llength [csa_bench::check gain_high $bench]] > 0}
+} -result 1
+
+test csa_bench-patch-extrapolated "the decay alone extrapolated back to the pulse fails on a 10 ns rise" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {let step_plus = a1 + (area_plus - base_plus * (t1_plus - tplus)) / tau_plus} \
+        {let step_plus = a1 * (a1 / a2)^(sample1 / (sample2 - sample1))}]
+    expr {[llength [csa_bench::check slow_rise $bench]] > 0}
+} -result 1
+
+test csa_bench-patch-integral-sign "the integral of the decay with the wrong sign fails" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {let step_minus = a1 + (area_minus - base_minus * (t1_minus - tminus)) / tau_minus} \
+        {let step_minus = a1 - (area_minus - base_minus * (t1_minus - tminus)) / tau_minus}]
+    expr {[llength [csa_bench::check slow_rise $bench]] > 0}
+} -result 1
+
+test csa_bench-patch-min "the least excess in place of the largest fails" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {let peak = vecmax(excess)} \
+        {let peak = vecmin(excess)}]
+    expr {[llength [csa_bench::check peaking $bench]] > 0}
+} -result 1
+
+# SEARCH OUT OF REACH
+# The stand-ins' Rf is 35 kOhm at BIASDECAY = VDD, so 10 kOhm cannot be found.
+test csa_bench-search-fails "a target below the reach of Mf fails the run" -body {
+    set path [file join $csa_bench::root tests cases csa_standin_peaking.spice]
+    csa_bench::run unreachable [csa_bench::slurp $path] [csa_bench::bench] 10e3
+} -returnCodes error -match glob -result {*Error: no BIASDECAY within 0.1% of rf_target 10000*}
+
+# BROKEN OUTPUT MUST FAIL
+test csa_bench-missing "a missing figure fails" -body {
+    csa_bench::compare [dict create peak_db 1.0] [dict create peak_db 1.0 gain_err_pct -3.0]
+} -result {{gain_err_pct missing}}
+
+test csa_bench-garbled "a garbled figure fails" -body {
+    csa_bench::compare [dict create peak_db 1.0.3 gain_err_pct nan] [dict create peak_db 1.0 gain_err_pct -3.0]
+} -result {{peak_db is '1.0.3'} {gain_err_pct is 'nan'}}
+
+test csa_bench-twice "a figure printed twice fails" -body {
+    csa_bench::compare [dict create peak_db {1.0 1.0}] [dict create peak_db 1.0]
+} -result {{peak_db printed 2 times}}
+
+test csa_bench-tolerance "a figure 2.5% off fails and 1.5% off passes" -body {
+    list [llength [csa_bench::compare [dict create gain_err_pct -3.075] [dict create gain_err_pct -3.0]]] \
+        [llength [csa_bench::compare [dict create gain_err_pct -3.045] [dict create gain_err_pct -3.0]]]
+} -result {1 0}
+
+test csa_bench-parse "figures are read from name = value lines only" -body {
+    csa_bench::figures "Doing analysis at TEMP = 27.0\npeak_db = 1.05\nbase_plus           =  6.0e-01\n"
+} -result {peak_db 1.05 base_plus 6.0e-01}
+
+cleanupTests
