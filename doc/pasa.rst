@@ -172,10 +172,13 @@ resistance between OUT and IN from a .tf against the current source into IN,
 and fails the run when it ends more than 0.1% from rf_target.
 
 - ``gain_err_pct`` comes from one pulse of +10 fC and one of -10 fC. Each
-  step is extrapolated back to the pulse centre from samples 100 ns and
-  200 ns after it, and compared with Q / Cf. Cf is a separate pair of kit
-  units measured in the AC run of the same simulation. The bench prints the
-  error of each sign and, as the figure, the one farther from 0.
+  step is v + (1/tau) times the integral of v since the pulse, read 100 ns
+  after it, with tau from samples at 100 ns and 200 ns. After the rise this
+  is the DC transresistance times the decay rate, which is Q / Cf when the
+  rise is short against Rf Cf. It is compared with Q / Cf, where Cf is a
+  separate pair of kit units measured in the AC run of the same simulation.
+  The bench prints the error of each sign and, as the figure, the one
+  farther from 0, so a miss of either sign shows.
 - ``peak_db`` is the largest excess of OUT over Rf parallel Cf in an AC run
   from 1 Hz to 1 GHz, with 12 pF on IN and the current source into IN. Rf is
   the response at 1 Hz and Cf the reference pair, and the excess is taken
@@ -185,54 +188,74 @@ and fails the run when it ends more than 0.1% from rf_target.
   peak.
 - ``rf_top_kohm`` is Mf with BIASDECAY at VDD.
 
-``tests/csa_bench.test`` runs this control script on five ideal stand-ins in
+``tests/csa_bench.test`` runs this control script on six ideal stand-ins in
 ``tests/cases/`` (an ideal integrator with a second pole, ideal Cf, an Rf set
 by BIASDECAY and an output gain that differs for the two signs) and compares
-every printed figure with a hand calculation of the loop within 2%. It also
+every printed figure with a hand calculation of the loop within 2%. One of
+them rises in 10 ns against 412 ns of decay, where the hand calculation of
+the step is the DC transresistance times the slow pole's rate. It also
 runs patched copies of the measure lines and a target that Mf cannot reach,
 and each of those fails.
+
+Layout
+======
+
+``layout/csa.tcl`` draws the cell with ratcsa into ``build/gds/csa.gds``.
+Each MOSFET is one multi-finger strip with a dummy finger at each end (Mf
+has none), one strip a row: the input device in its own p+ guard ring at
+the bottom, then XMcn, Mf, XMcp and XMp, each pfet in its own n-well with an
+n+ tap to VDD. Cf is a 4 x 3 array of 10 um units, the two Cf units in its
+middle row and ten dummies tied to VSS around them. Every terminal leaves its
+strip sideways in met2 to a vertical met3 spine of its net, in a channel on
+the west side (OUT, X, Y, VCASN, VCASP, VBP, IN, VSS from the devices out)
+and one on the east side (VSS, VDD, BIASDECAY). Each port is labelled on the
+top end of its spine.
+
+IN and OUT have no spines side by side, because every femtofarad between
+them adds to Cf. The MIM units are contacted to met4 by one row along one
+edge, since Magic's extraction counts met4 over met3 as coupling even where
+the MIM lies between them. A unit whose plate was all met4 gave 12 fF of
+such coupling, and the first layout had 32 fF between IN and OUT, 7.8% of
+Cf. Now the extracted netlist has 5.2 fF between IN and OUT (1.3% of Cf),
+and 640 fF of wiring capacitance in all.
+
+============================ ===================================
+Figure                       Value
+============================ ===================================
+Area (bounding box)          10,343 um2
+Wiring capacitance           640 fF
+Between IN and OUT           5.2 fF
+============================ ===================================
 
 Results
 =======
 
-Schematic at typical passives. Each corner's figures come from one command,
-for example ``signoff sim signoff/pasa.toml csa --schematic --corner ss_hot``.
+Each figure comes from ``signoff run signoff/pasa.toml``, which simulates the
+netlist that Magic extracts from the layout, at typical passives. The
+schematic figures come from ``signoff sim signoff/pasa.toml csa --schematic
+--corner CORNER --at rf_target=300e3,2.3e6``.
 
-=================== ========== ============ ============ ============ =================
-Figure              rf_target  tt           ss 85 C      ff -40 C     Row and limit
-=================== ========== ============ ============ ============ =================
-gain_err_pct        300 kOhm   9.44 %       10.19 %      8.89 %       csa_gain, -5 to 5
-gain_err_pct        2.3 MOhm   -0.77 %      -1.09 %      -0.54 %      csa_gain, -5 to 5
-gain_err_pct        1 MOhm     1.53 %       1.48 %       1.46 %       no row
-peak_db             1 MOhm     7.8e-13 dB   1.7e-12 dB   0 dB         csa_peaking, 1
-rf_top_kohm                    143.5 kOhm   199.4 kOhm   96.1 kOhm    csa_rf_top, 300
-biasdecay_v         300 kOhm   1.4616 V     1.5627 V     1.4084 V
-biasdecay_v         1 MOhm     1.2520 V     1.2626 V     1.2694 V
-biasdecay_v         2.3 MOhm   1.1825 V     1.1740 V     1.2166 V
-=================== ========== ============ ============ ============ =================
+=================== ========== ========== ============ ============ ============ =================
+Figure              rf_target  Netlist    tt           ss 85 C      ff -40 C     Row and limit
+=================== ========== ========== ============ ============ ============ =================
+gain_err_pct        300 kOhm   extracted  -2.63 %      -2.52 %      -3.12 %      csa_gain, -5 to 5
+gain_err_pct        2.3 MOhm   extracted  -3.23 %      -3.67 %      -2.87 %      csa_gain, -5 to 5
+gain_err_pct        300 kOhm   schematic  -1.76 %      -1.72 %      -2.19 %
+gain_err_pct        2.3 MOhm   schematic  -1.98 %      -2.43 %      -1.62 %
+peak_db             1 MOhm     extracted  0 dB         0 dB         0 dB         csa_peaking, 1
+rf_top_kohm                    extracted  143.5 kOhm   199.4 kOhm   96.1 kOhm    csa_rf_top, 300
+biasdecay_v         300 kOhm   extracted  1.4616 V     1.5627 V     1.4084 V
+biasdecay_v         1 MOhm     extracted  1.2520 V     1.2626 V     1.2694 V
+biasdecay_v         2.3 MOhm   extracted  1.1825 V     1.1740 V     1.2166 V
+=================== ========== ========== ============ ============ ============ =================
 
-The gain errors of each sign at 300 kOhm are 6.57% and 9.44% at tt, 8.07%
-and 10.19% at ss 85 C, and 4.61% and 8.89% at ff -40 C, for +10 fC and
--10 fC in that order. The csa_gain row is missed at 300 kOhm at every corner.
+The positive pulse has the larger error at every point. The layout moves the
+gain by about 1.3 points against the schematic, the share of the wiring
+between IN and OUT, and the open-loop gain of about 2000 costs the rest.
 
-Gain error at 300 kOhm
-----------------------
-
-The extrapolation of the Mf tail back to the pulse reads high by about
-tau_r / (tau_f - tau_r), where tau_f = Rf Cf and tau_r is the closed-loop rise
-time of the CSA. tau_r is the output capacitance (Cpz, Cf and the cascode
-drains, about 2.4 pF) over beta gm, with beta = 0.029 from 12 pF at IN, so
-it is about 10 ns. In the +10 fC pulse at tt and 300 kOhm, the shortfall of
-OUT against the extrapolated tail decays with 9.6 ns to 10.1 ns, and the
-tail itself with 122 ns. The tail therefore reads about 8.7% high, against
-about 1% at 2.3 MOhm. The nonlinearity of Mf moves the two polarities apart
-by 2.1% to 4.3%, because its source follows OUT for one sign and stays on IN
-for the other.
-
-In the transfer function of the pole-zero network, the current into va is
-the output voltage times (1 + s Rf Cf) / Rpz, which cancels the tail pole, so
-the charge that reaches stage A is N Q whatever the rise time is. The error
-above belongs to the measure at OUT. By the same estimate, meeting the row as
-written would need tau_r near 2 ns, four times the gm of the input device or
-a quarter of the load on OUT. Neither fits the current budget or the
-pole-zero network, so the row stands as missed on the schematic.
+The first version of the bench extrapolated the Mf decay alone back to the
+pulse. On the schematic at tt that read 9.4% at 300 kOhm and -0.8% at
+2.3 MOhm, because the closed-loop rise of about 10 ns is not short against
+the 122 ns decay at 300 kOhm. The step now counts the charge that has left
+through Mf as well, and the two settings agree within 0.8 points at every
+corner.
