@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the PASA was reviewed before any design work, and the ten findings below came out of it. Each row gives the failing case as the review stated it, how bad it is, the fix we carry, and the test or run that shows it. A finding whose test is not built yet says so, and its part stays in signoff/pending until it is.
+The design review of the plan, made before any design work, gave the ten findings below. Each row gives the failing case as the review stated it, how bad it is, the fix we carry, and the test or run that shows it. A finding whose test is not built yet says so, and its part stays in signoff/pending until it is.
 
 A second reading of the plan added the cases at the end of the table. They were found by reading alone, and each one lists what we simulated to confirm or refute it.
 
@@ -21,12 +21,12 @@ Findings
      - DC levels sit about 0.17 V lower than first planned. The 800 um input device needs a Vgs of 0.62 V to 0.65 V, so a follower in the CSA would leave under 0.2 V for the pfet load at -60 fC, and a pfet_01v8 pair in stage B would need its source above VDD.
      - breaks linearity at 60 fC
      - The CSA output is the cascode node, with no follower. Stage A has an nfet_01v8_lvt follower and stage B a pfet_01v8_lvt pair. Every signal-path device keeps Vds - Vdsat of at least 50 mV at the 60 fC peaks.
-     - CSA: checks/csa_levels.tcl with tests/csa_levels.test, at tt, ss 85 C and ff -40 C with csa_out 143 mV either side of rest. The check of the whole chain is not built yet (unbuilt:check:levels).
+     - CSA: checks/csa_levels.tcl with tests/csa_levels.test, at tt, ss 85 C and ff -40 C with csa_out 143 mV either side of rest. The least is 90.2 mV (input device, ss 85 C). The check of the rest of the chain is not built yet (unbuilt:check:levels).
    * - 2
      - The ENC budget was about 300 e- short: 848 e- at 1 MOhm and 982 e- at 300 kOhm before the later stages were counted.
      - breaks ENC at 300 kOhm, risks it at 1 MOhm
      - N = 4, Csh1 doubled, a longer input device, long pfet loads, and a budget of about 700 e- at 1 MOhm. ENC at 300 kOhm is a stretch row.
-     - The input-device study of the CSA alone is in the datasheet. The noise bench with each device's share is not built yet (unbuilt:bench:noise).
+     - The input-device study of the CSA alone is in the datasheet: nfet_01v8_lvt gives 622 e- for the CSA alone at ss 85 C against 805 e- for nfet_01v8. The noise bench with each device's share is not built yet (unbuilt:bench:noise).
    * - 3
      - ngspice drops the temperature coefficient and the thermal noise of res_xhigh_po, whose body is a behavioural resistor, so a peaking-time miss in silicon would pass sign-off.
      - peaking breaks in silicon while sign-off passes
@@ -46,7 +46,7 @@ Findings
      - The CSA loop had no compensation. A follower driving Cf and Cpz put a second pole at 91 MHz, with 32 to 44 degrees of phase margin.
      - risks ringing and peaking time
      - No follower in the CSA. Cf, Cpz and the wiring on csa_out form the one dominant pole.
-     - CSA: row csa_peaking of signoff/pasa.toml (closed-loop peaking of csa_out at most 1 dB) on the extracted CSA at the three locked corners. The loop bench of the whole chain is not built yet.
+     - CSA: row csa_peaking of signoff/pasa.toml (closed-loop peaking of csa_out at most 1 dB) on the extracted CSA at the three locked corners, 0 dB at each. The loop bench of the whole chain is not built yet (unbuilt:bench:loop).
    * - 7
      - The CI budget did not close: about 92 CPU minutes for the benches alone.
      - risks the 60 minute limit
@@ -56,7 +56,7 @@ Findings
      - The ideal CR-RC stand-in prints exactly 0 for linearity and undershoot, so a wrong measure line would pass.
      - risks every linearity and undershoot figure
      - Stand-ins with unequal errors in both orders and one with a pole-zero resistor 50% high, and patched measure lines that must fail.
-     - CSA bench: the stand-ins in tests/cases/ and tests/csa_bench.test. The pulse-bench stand-ins are not built yet (unbuilt:test:standins).
+     - CSA bench: six stand-ins in tests/cases/ and tests/csa_bench.test, with unequal errors for the two signs in both orders, one just past each gain limit, one just over 1 dB of peaking and one with a 10 ns rise. Patched measure lines each fail. The pulse-bench stand-ins are not built yet (unbuilt:test:standins).
    * - 9
      - In shutdown IN drains to 0 V, and recharging it through Mf takes up to 194 us.
      - fails the wake_settle stretch row
@@ -66,7 +66,7 @@ Findings
      - A fixed BIASDECAY voltage gives 7 MOhm at ff -40 C, so every corner would run a different Mf.
      - risks pulse spacing and the meaning of every row
      - Rows are set by Mf resistance. Each bench searches BIASDECAY for rf_target at its own corner and sample.
-     - The csa bench searches BIASDECAY with .tf and prints the voltage found. The same search serves the later benches.
+     - The csa bench searches BIASDECAY with .tf (benches/rf_search.inc) and prints the voltage found. The datasheet lists it at each corner. The later benches include the same file.
 
 Cases from the second reading
 -----------------------------

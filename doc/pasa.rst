@@ -128,6 +128,12 @@ lower, which leaves less room below OUT for the nfet cascode. With the drain
 of the input device at 0.17 V and XMcn at 40 fingers, both devices keep at
 least 90 mV at every corner.
 
+``tests/csa_study.test`` runs the study and compares the share of Mf at tt
+with a hand calculation, 4kT/Rf entering at IN behind an ideal CSA and the
+CR-RC, within 15%, and the shaped peak per electron within 5%. The hand
+calculation gives 247 e- and 0.1199 uV against 231.6 e- and 0.1172 uV from
+the study.
+
 The study deck is ``benches/study/csa_study.sp``. ``benches/study/run.tcl``
 joins it with the kit models of each corner and the cell with either input
 device, runs the decks under ``build/study/``, runs the level check on the

@@ -69,47 +69,44 @@ proc check::drc_errors {cell} {
 
 # EXTRACTION
 
-# Extracts cell flat and returns its devices as {model nets parameters}
-proc check::devices {cell} {
+# Loads cell and runs script in the folder build/test/NAME, back in the
+# original folder afterwards; returns the folder
+proc check::in_folder {name cell what script} {
     variable build
-    set folder [file join $build extract]
+    set folder [file join $build $name]
     file mkdir $folder
     load $cell
     set here [pwd]
     cd $folder
-    set failed [catch {
+    set failed [catch {uplevel 1 $script} message]
+    cd $here
+    if {$failed} {
+        error "$what of $cell failed: $message"
+    }
+    return $folder
+}
+
+# Extracts cell flat and returns its devices as {model nets parameters}
+proc check::devices {cell} {
+    set folder [in_folder extract $cell extraction {
         extract all
         ext2spice lvs
         ext2spice hierarchy off
         ext2spice -o $cell.spice
-    } message]
-    cd $here
-    if {$failed} {
-        error "extraction of $cell failed: $message"
-    }
+    }]
     return [spice_devices [file join $folder $cell.spice]]
 }
 
 # Coupling capacitance between two nets of cell, in fF, summed over the
 # capacitors that Magic extracts between them; 0 when there is none
 proc check::coupling {cell first second} {
-    variable build
-    set folder [file join $build extract]
-    file mkdir $folder
-    load $cell
-    set here [pwd]
-    cd $folder
-    set failed [catch {
+    set folder [in_folder extract $cell extraction {
         extract all
         ext2spice default
         ext2spice hierarchy off
         ext2spice cthresh 0
         ext2spice -o $cell.couplings.spice
-    } message]
-    cd $here
-    if {$failed} {
-        error "extraction of $cell failed: $message"
-    }
+    }]
     set handle [open [file join $folder $cell.couplings.spice]]
     set text [read $handle]
     close $handle
@@ -157,17 +154,9 @@ proc check::spice_devices {file} {
 
 # Writes cell as a .mag file under build/test/mag and returns its path
 proc check::write_mag {cell} {
-    variable build
-    set folder [file join $build mag]
-    file mkdir $folder
-    load $cell
-    set here [pwd]
-    cd $folder
-    set failed [catch {save $cell} message]
-    cd $here
-    if {$failed} {
-        error "cannot save $cell: $message"
-    }
+    set folder [in_folder mag $cell saving {
+        save $cell
+    }]
     return [file join $folder $cell.mag]
 }
 
