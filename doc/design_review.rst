@@ -51,7 +51,7 @@ Findings
      - The CI budget did not close: about 92 CPU minutes for the benches alone.
      - risks the 60 minute limit
      - Corner rows at the two ends of the Mf range only, mismatch at 1 MOhm, spacing from rf_target, decay bench DC only, faults that rebuild only their own layout.
-     - The wall time of each sign-off group is recorded for each landed change. The 20 CPU s pulse-run budget waits for the pulse bench.
+     - With the CSA alone, .ci/run took 109 s on 8 cores and 175 s on 2 cores (taskset), whose sign-off groups took drc 12 s, lvs 3 s, pex 3 s, spec 86 s and faults 53 s. The 20 CPU s budget of a pulse run waits for the pulse bench.
    * - 8
      - The ideal CR-RC stand-in prints exactly 0 for linearity and undershoot, so a wrong measure line would pass.
      - risks every linearity and undershoot figure
