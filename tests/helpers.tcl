@@ -206,6 +206,13 @@ proc check::layer_rects {cell layer} {
 
 # The cells of a grid cut at every rectangle edge, with the covered ones
 # marked; extra boxes add cut lines only
+# Grid indices {i1 i2 j1 j2} of a box whose edges are grid lines
+proc check::Span {xs ys box} {
+    lassign $box x1 y1 x2 y2
+    return [list [lsearch -exact -integer -sorted $xs $x1] [lsearch -exact -integer -sorted $xs $x2] \
+        [lsearch -exact -integer -sorted $ys $y1] [lsearch -exact -integer -sorted $ys $y2]]
+}
+
 proc check::Grid {rects extra} {
     set xs {}
     set ys {}
@@ -220,11 +227,7 @@ proc check::Grid {rects extra} {
     set ys [list [expr {[lindex $ys 0] - 1}] {*}$ys [expr {[lindex $ys end] + 1}]]
     set covered [dict create]
     foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        set i1 [lsearch -exact -integer -sorted $xs $x1]
-        set i2 [lsearch -exact -integer -sorted $xs $x2]
-        set j1 [lsearch -exact -integer -sorted $ys $y1]
-        set j2 [lsearch -exact -integer -sorted $ys $y2]
+        lassign [Span $xs $ys $rect] i1 i2 j1 j2
         for {set i $i1} {$i < $i2} {incr i} {
             for {set j $j1} {$j < $j2} {incr j} {
                 dict set covered [list $i $j] 1
@@ -274,11 +277,7 @@ proc check::ring_closed {rects inner} {
     if {[dict size $region] != [dict size $covered]} {
         return "more than one region"
     }
-    lassign $inner x1 y1 x2 y2
-    set i1 [lsearch -exact -integer -sorted $xs $x1]
-    set i2 [lsearch -exact -integer -sorted $xs $x2]
-    set j1 [lsearch -exact -integer -sorted $ys $y1]
-    set j2 [lsearch -exact -integer -sorted $ys $y2]
+    lassign [Span $xs $ys $inner] i1 i2 j1 j2
     for {set i $i1} {$i < $i2} {incr i} {
         for {set j $j1} {$j < $j2} {incr j} {
             if {[dict exists $covered [list $i $j]]} {
