@@ -9,6 +9,13 @@ namespace eval csa_levels {
     variable sweep_step 2e-9
 }
 
+proc csa_levels::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # KIT MODELS
 # The corner's section of the kit library with every include made absolute,
 # which loads in a fraction of the time that .lib takes.
@@ -17,9 +24,7 @@ proc csa_levels::kit_header {process temp} {
         error "PDK_ROOT is not set"
     }
     set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set handle [open $library]
-    set text [read $handle]
-    close $handle
+    set text [read_file $library]
     set folder [file dirname $library]
     set inside 0
     set header "* csa at $process, $temp C\n"
@@ -47,9 +52,7 @@ proc csa_levels::inline {text} {
     set result ""
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
-            set handle [open [file join $root $path]]
-            append result [inline [read $handle]]
-            close $handle
+            append result [inline [read_file [file join $root $path]]]
         } else {
             append result $line\n
         }
@@ -223,24 +226,26 @@ proc csa_levels::ngspice {path {compatibility hsa}} {
     return $output
 }
 
+# Writes deck to path and runs it
+proc csa_levels::simulate {path deck {compatibility hsa}} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    return [ngspice $path $compatibility]
+}
+
 proc csa_levels::run_corner {corner cell folder} {
     variable corners
     lassign [dict get $corners $corner] process temp
-    file mkdir $folder
-    set path [file join $folder $corner.sp]
-    set handle [open $path w]
-    puts -nonewline $handle [deck $cell $process $temp]
-    close $handle
-    return [parse [ngspice $path ""]]
+    return [parse [simulate [file join $folder $corner.sp] [deck $cell $process $temp] ""]]
 }
 
 proc csa_levels::main {} {
     variable root
     variable corners
     variable limit
-    set handle [open [file join $root cells csa.spice]]
-    set cell [read $handle]
-    close $handle
+    set cell [read_file [file join $root cells csa.spice]]
     set entries {}
     puts [format "%-8s %-6s %-6s %9s %9s %9s" corner point device vds vdsat headroom]
     foreach corner [dict keys $corners] {

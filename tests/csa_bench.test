@@ -19,13 +19,6 @@ namespace eval csa_bench {
     variable vdd 1.8
 }
 
-proc csa_bench::slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # SPICE NUMBERS
 proc csa_bench::spice_value {text} {
     set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -47,7 +40,7 @@ proc csa_bench::spice_value {text} {
 # Parameters of a stand-in, read from its .param lines.
 proc csa_bench::parameters {path} {
     set result {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [csa_levels::read_file $path] \n] {
         if {[regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
             foreach {name value} [regsub -all {\s*=\s*} $assignments " "] {
                 dict set result $name [spice_value $value]
@@ -181,17 +174,12 @@ proc csa_bench::deck {cell bench {rf_target ""}} {
 
 proc csa_bench::run {name cell bench {rf_target ""}} {
     variable folder
-    file mkdir $folder
-    set path [file join $folder $name.sp]
-    set handle [open $path w]
-    puts -nonewline $handle [deck $cell $bench $rf_target]
-    close $handle
-    return [csa_levels::ngspice $path]
+    return [csa_levels::simulate [file join $folder $name.sp] [deck $cell $bench $rf_target]]
 }
 
 proc csa_bench::bench {} {
     variable root
-    return [slurp [file join $root benches csa.sp]]
+    return [csa_levels::read_file [file join $root benches csa.sp]]
 }
 
 # Replaces one exact line of the bench; fails when the line is not there.
@@ -254,7 +242,7 @@ proc csa_bench::check {case {bench ""}} {
         set bench [bench]
     }
     set path [file join $root tests cases csa_standin_$case.spice]
-    set output [run $case [slurp $path] $bench]
+    set output [run $case [csa_levels::read_file $path] $bench]
     return [compare [figures $output] [expected [parameters $path]]]
 }
 
@@ -336,7 +324,7 @@ test csa_bench-patch-min "the least excess in place of the largest fails" -body 
 # The stand-ins' Rf is 35 kOhm at BIASDECAY = VDD, so 10 kOhm cannot be found.
 test csa_bench-search-fails "a target below the reach of Mf fails the run" -body {
     set path [file join $csa_bench::root tests cases csa_standin_peaking.spice]
-    csa_bench::run unreachable [csa_bench::slurp $path] [csa_bench::bench] 10e3
+    csa_bench::run unreachable [csa_levels::read_file $path] [csa_bench::bench] 10e3
 } -returnCodes error -match glob -result {*Error: no BIASDECAY within 0.1% of rf_target 10000*}
 
 # BROKEN OUTPUT MUST FAIL

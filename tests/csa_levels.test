@@ -108,11 +108,11 @@ test csa_levels-cell-missing "a cell without the nfet cascode fails" -body {
 # At tt and rest, Vds of the pfet source is VDD - V(Y) from the node
 # voltages, and its Vdsat lies near the square law 2 Id / gm of a device in
 # strong inversion. Either off by a factor of 2 fails.
+set csa_levels::tt [csa_levels::run_corner tt [csa_levels::read_file [file join $csa_levels::root cells csa.spice]] \
+    [file join $csa_levels::root build tests csa_levels]]
+
 test csa_levels-hand "the pfet source's headroom agrees with the node voltages and the square law" -body {
-    set handle [open [file join $csa_levels::root cells csa.spice]]
-    set cell [read $handle]
-    close $handle
-    lassign [csa_levels::run_corner tt $cell [file join $csa_levels::root build tests csa_levels]] levels nodes
+    lassign $csa_levels::tt levels nodes
     set record [dict get $levels rest XMp]
     set vds [expr {[dict get $nodes rest vdd] - [dict get $nodes rest y]}]
     set square [expr {2 * [dict get $record id] / [dict get $record gm]}]
@@ -124,10 +124,7 @@ test csa_levels-hand "the pfet source's headroom agrees with the node voltages a
 } -result {1 1 1 1}
 
 test csa_levels-hand-input "the input device's Vds is V(X)" -body {
-    set handle [open [file join $csa_levels::root cells csa.spice]]
-    set cell [read $handle]
-    close $handle
-    lassign [csa_levels::run_corner tt $cell [file join $csa_levels::root build tests csa_levels]] levels nodes
+    lassign $csa_levels::tt levels nodes
     list [expr {abs([dict get $nodes down x] - [dict get $levels down XMin vds]) < 1e-3}] \
         [expr {abs([dict get $nodes down out] - [dict get $nodes down x] - [dict get $levels down XMcn vds]) < 1e-3}] \
         [expr {abs([dict get $nodes rest out] - [dict get $nodes down out] - $csa_levels::swing) < 1e-3}]

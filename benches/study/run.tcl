@@ -6,13 +6,6 @@ namespace eval study {
     variable inputs {nfet_01v8 nfet_01v8_lvt}
 }
 
-proc study::slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # The cell with its input device changed to the given model.
 proc study::variant {cell model} {
     if {![regsub -line -nocase {^(XMin\s.*\s)sky130_fd_pr__\S+} $cell "\\1sky130_fd_pr__$model" result]} {
@@ -24,14 +17,10 @@ proc study::variant {cell model} {
 proc study::run {corner model cell folder} {
     variable root
     lassign [dict get $csa_levels::corners $corner] process temp
-    set body [join [lrange [split [slurp [file join $root benches study csa_study.sp]] \n] 1 end] \n]
+    set body [join [lrange [split [csa_levels::read_file [file join $root benches study csa_study.sp]] \n] 1 end] \n]
     set body [string map [list INPUT_MODEL sky130_fd_pr__$model] $body]
-    file mkdir $folder
     set path [file join $folder ${corner}_$model.sp]
-    set handle [open $path w]
-    puts -nonewline $handle "[csa_levels::kit_header $process $temp]$cell\n[csa_levels::inline $body]"
-    close $handle
-    set output [csa_levels::ngspice $path]
+    set output [csa_levels::simulate $path "[csa_levels::kit_header $process $temp]$cell\n[csa_levels::inline $body]"]
     set result {}
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
     foreach line [split $output \n] {
@@ -59,7 +48,7 @@ proc study::main {} {
     variable root
     variable corners
     variable inputs
-    set cell [slurp [file join $root cells csa.spice]]
+    set cell [csa_levels::read_file [file join $root cells csa.spice]]
     set folder [file join $root build study]
     foreach corner $corners {
         foreach model $inputs {
