@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] .. checks csa_levels.tcl]
 
 namespace eval csa_bench {
     variable root $csa_levels::root
-    variable folder [file join $root build tests csa_bench]
+    variable folder [file join $root build test csa_bench]
     variable rf_target 1e6
     variable detector 12e-12
     variable tolerance 0.02

@@ -109,7 +109,7 @@ test csa_levels-cell-missing "a cell without the nfet cascode fails" -body {
 # voltages, and its Vdsat lies near the square law 2 Id / gm of a device in
 # strong inversion. Either off by a factor of 2 fails.
 set csa_levels::tt [csa_levels::run_corner tt [csa_levels::read_file [file join $csa_levels::root cells csa.spice]] \
-    [file join $csa_levels::root build tests csa_levels]]
+    [file join $csa_levels::root build test csa_levels]]
 
 test csa_levels-hand "the pfet source's headroom agrees with the node voltages and the square law" -body {
     lassign $csa_levels::tt levels nodes
