@@ -2,7 +2,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CELLS = csa
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout test check signoff clean
+.PHONY: all layout test test-suite check signoff clean
 
 all: layout signoff
 
@@ -16,11 +16,28 @@ build/gds/%.gds: layout/%.tcl $(wildcard ratcsa/*.tcl)
 check: layout
 	tclsh checks/csa_levels.tcl
 
+# signoff's last line, its verdict, is held back and printed after the
+# test summary, so the two close the output. Through the pipe, signoff
+# prints its groups only when it ends.
 test: layout
-	@status=0; \
-	$(MAGIC) tests/all.tcl </dev/null || status=1; \
-	signoff run signoff/pasa.toml || status=1; \
+	@mkdir -p build/test; \
+	rm -f build/test/summary build/test/signoff.log build/test/signoff.status; \
+	status=0; \
+	tclsh tests/all.tcl || status=1; \
+	echo "signoff run signoff/pasa.toml is starting"; \
+	{ signoff run signoff/pasa.toml; echo $$? >build/test/signoff.status; } | tee build/test/signoff.log | sed '$$d'; \
+	[ "$$(cat build/test/signoff.status)" = 0 ] || status=1; \
+	cat build/test/summary 2>/dev/null || { echo "0 passed, 1 failed"; status=1; }; \
+	verdict=$$(tail -n 1 build/test/signoff.log); \
+	case "$$verdict" in \
+	SIGNOFF*) echo "$$verdict" ;; \
+	*) echo "$$verdict"; echo "signoff run printed no verdict; see build/test/signoff.log"; status=1 ;; \
+	esac; \
 	exit $$status
+
+test-suite:
+	@test -n "$(SUITE)" || { echo "make test-suite needs SUITE=NAME, for the suite tests/NAME.test"; exit 1; }
+	@tclsh tests/all.tcl $(SUITE)
 
 signoff: layout
 	signoff run signoff/pasa.toml

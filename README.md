@@ -8,11 +8,13 @@ The first cell is the charge-sensitive preamplifier (CSA) with its feedback capa
 
 | Tool | Use |
 |---|---|
-| Magic 8.3 | runs the generators and the layout scripts, and the Tcl test suites |
+| Magic 8.3 | runs the generators, the layout scripts and the Tcl test suites |
 | netgen | LVS inside `signoff` |
-| ngspice 45 | benches and the project's own checks |
+| ngspice 45 | benches, the project's own checks and the kit test of the resistors |
 | KLayout | the kit's DRC deck inside `signoff` |
-| Tcl 8.6 with tcllib | the test runner and the own checks |
+| Tcl 8.6 | tclsh runs the test runner and the own checks, and the suites use its tcltest package |
+| GNU make | the commands below |
+| patch and git | `signoff` plants the faults of tests/faults with patch and copies the files that git tracks |
 | the sky130A kit in `$PDK_ROOT` | layers, rules, device models |
 | `signoff` | the project's sign-off command |
 
@@ -20,10 +22,14 @@ The first cell is the charge-sensitive preamplifier (CSA) with its feedback capa
 
 ## Commands
 
-    make          # builds every layout under build/ and runs signoff run signoff/pasa.toml
-    make test     # builds the layouts, runs the Tcl suites and the own checks, then signoff run
+    make                            # builds every layout under build/ and runs signoff run signoff/pasa.toml
+    make test                       # builds the layouts, runs every Tcl suite, then signoff run
+    make test-suite SUITE=mos       # runs the suite tests/mos.test alone
+    tclsh tests/all.tcl mos runner  # runs the suites named, as does SUITE="mos runner"
 
-.ci/run installs the Debian packages it needs and calls `make test` with an empty HOME.
+The test runner prints each suite's name as it starts and one line for each test, and writes Magic's own messages to build/test/magic.log. A suite name that has no file in tests/ fails the run. `make test` then says that `signoff run` is starting and prints its groups. Its last two lines are the test summary (`N passed, N failed`) and the verdict of `signoff run`, and it exits non-zero when a test or the sign-off fails. Note that `signoff` buffers its output in the pipe that keeps its verdict for the end, so its groups appear together when the run ends.
+
+.ci/run installs tcl, make and patch from Debian, checks that the other tools are on PATH and calls `make test` with an empty HOME.
 
 ## Layout
 
