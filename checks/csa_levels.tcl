@@ -3,7 +3,7 @@ namespace eval csa_levels {
     variable corners {tt {tt 27} ss_hot {ss 85} ff_cold {ff -40}}
     variable devices {XMin XMcn XMcp XMp}
     variable points {rest up down}
-    variable swing 0.143
+    variable charge 60e-15
     variable limit 0.050
     variable sweep_max 3e-6
     variable sweep_step 2e-9
@@ -73,6 +73,18 @@ proc csa_levels::models {cell} {
     return $found
 }
 
+# Model and parameters of the feedback capacitor XCf, which must join IN
+# and OUT.
+proc csa_levels::feedback {cell} {
+    if {![regexp -nocase -line {^XCf\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__cap\S+)((?:\s+\S+=\S+)*)\s*$} $cell -> first second model parameters]} {
+        error "the cell has no feedback capacitor XCf"
+    }
+    if {[lsort [string tolower [list $first $second]]] ne {in out}} {
+        error "XCf joins $first and $second, not IN and OUT"
+    }
+    return [list [string tolower $model] [string trim $parameters]]
+}
+
 proc csa_levels::probe {device model} {
     return "@m.xdut.[string tolower $device].m$model"
 }
@@ -81,8 +93,10 @@ proc csa_levels::probe {device model} {
 # OUT is held by a DC current into IN, swept from 0 so that every point
 # continues from a converged one, with BIASDECAY at VDD so Mf carries the
 # current for both signs. Each quantity is read where OUT crosses its target.
+# The swing is the charge over a copy of the cell's own Cf, measured in an AC
+# run of the same deck.
 proc csa_levels::deck {cell process temp} {
-    variable swing
+    variable charge
     variable sweep_max
     variable sweep_step
     set models [models $cell]
@@ -92,14 +106,18 @@ proc csa_levels::deck {cell process temp} {
             lappend saves "[probe $device $model]\[$quantity\]"
         }
     }
-    set control ".control\nsetplot const\nlet rest = 0\nlet target = 0\nsave all [join $saves]\nop\nlet rest = v(out)\n"
+    lassign [feedback $cell] cf_model cf_parameters
+    set control ".control\nsetplot const\nlet rest = 0\nlet target = 0\nlet cf = 0\nlet swing = 0\nsave all [join $saves]\n"
+    append control "ac lin 1 1meg 1meg\nlet cf = -imag(i(vcfref)) / (2 * pi * real(frequency))\nlet swing = $charge / cf\n"
+    append control "echo \"swing cf \$&cf swing \$&swing\"\n"
+    append control "op\nlet rest = v(out)\n"
     append control "echo \"node rest out \$&v(out) in \$&v(in) x \$&v(xdut.x) y \$&v(xdut.y) vdd \$&v(vdd)\"\n"
     dict for {device model} $models {
         set name [probe $device $model]
         append control "echo \"level rest $device vds \$&$name\[vds\] vdsat \$&$name\[vdsat\] id \$&$name\[id\] gm \$&$name\[gm\]\"\n"
     }
     foreach {point sign} {up -1 down 1} {
-        append control "let target = rest [expr {$sign < 0 ? "+" : "-"}] $swing\n"
+        append control "let target = rest [expr {$sign < 0 ? "+" : "-"}] swing\n"
         append control "dc iin 0 [expr {$sign * $sweep_max}] [expr {$sign * $sweep_step}]\n"
         # every measure has a name of its own, so one that fails leaves no
         # earlier value behind to be printed
@@ -117,18 +135,20 @@ proc csa_levels::deck {cell process temp} {
         }
     }
     append control ".endc\n"
-    set bench "Iin 0 in dc 0\n.include benches/csa_fixture.inc\n"
+    set bench "Iin 0 in dc 0\nXCfref cfref 0 $cf_model $cf_parameters\nVcfref cfref 0 dc 0 ac 1\n.include benches/csa_fixture.inc\n"
     return "[kit_header $process $temp]$cell\n[inline $bench]$control.end\n"
 }
 
 # PARSING
-# Returns a dict point -> device -> {vds vdsat id gm} and a dict point ->
-# node voltages. Every point and device must be present once, with numbers.
+# Returns a dict point -> device -> {vds vdsat id gm}, a dict point -> node
+# voltages and a dict of cf and swing. Every point and device must be
+# present once, with numbers.
 proc csa_levels::parse {output} {
     variable devices
     variable points
     set levels {}
     set nodes {}
+    set swing {}
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     foreach line [split $output \n] {
         if {[regexp {^level\s} $line]} {
@@ -144,7 +164,21 @@ proc csa_levels::parse {output} {
                 error "unreadable line: $line"
             }
             dict set nodes $point [dict create out $out in $in x $x y $y vdd $vdd]
+        } elseif {[regexp {^swing\s} $line]} {
+            if {![regexp "^swing cf ($number) swing ($number)\\s*\$" $line -> cf value]} {
+                error "unreadable line: $line"
+            }
+            if {[dict size $swing]} {
+                error "the swing printed twice"
+            }
+            if {$cf <= 0 || $value <= 0} {
+                error "Cf of $cf F gives no swing"
+            }
+            set swing [dict create cf $cf swing $value]
         }
+    }
+    if {![dict size $swing]} {
+        error "no swing"
     }
     foreach point $points {
         if {![dict exists $nodes $point]} {
@@ -156,7 +190,7 @@ proc csa_levels::parse {output} {
             }
         }
     }
-    return [list $levels $nodes]
+    return [list $levels $nodes $swing]
 }
 
 proc csa_levels::headroom {record} {
@@ -249,9 +283,11 @@ proc csa_levels::main {} {
     set entries {}
     puts [format "%-8s %-6s %-6s %9s %9s %9s" corner point device vds vdsat headroom]
     foreach corner [dict keys $corners] {
-        lassign [run_corner $corner $cell [file join $root build csa_levels]] levels
+        lassign [run_corner $corner $cell [file join $root build csa_levels]] levels nodes swing
         lassign [report $corner $levels] rows more
         puts [join $rows \n]
+        puts [format "swing %s %.2f mV, Cf %.2f fF" $corner [expr {[dict get $swing swing] * 1e3}] \
+            [expr {[dict get $swing cf] * 1e15}]]
         lappend entries {*}$more
     }
     lassign [least $entries] label value

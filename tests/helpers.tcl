@@ -341,3 +341,36 @@ proc check::bbox {rects} {
 proc check::internal {box} {
     return [lmap value $box {expr {int(round($value / [ratcsa::rule grid]))}}]
 }
+
+# KIT VALUES
+
+# Capacitance of the cell's XCf from the kit's nominal cap_mim_m3_1 card,
+# ca per um2 on each side grown by dw, with corner_factor 1
+proc check::kit_cf {cell} {
+    if {![regexp -nocase -line {^XCf\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1((?:\s+\S+=\S+)+)\s*$} $cell -> words]} {
+        error "the cell has no XCf of cap_mim_m3_1"
+    }
+    set parameters [dict create m 1]
+    foreach word $words {
+        lassign [split $word =] key value
+        dict set parameters [string tolower $key] $value
+    }
+    foreach key {w l m} {
+        if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+            error "XCf has no number $key"
+        }
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_nom.spice]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach name {sw_cap_mim_ca sw_cap_mim_dw} {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\+corner_factor\\*(\[-+0-9.eE\]+)\\}" $text -> base shift]} {
+            error "no $name in $path"
+        }
+        set card($name) [expr {$base + $shift}]
+    }
+    set grow [expr {$card(sw_cap_mim_dw) * 1e6}]
+    return [expr {[dict get $parameters m] * $card(sw_cap_mim_ca) \
+        * ([dict get $parameters w] + $grow) * ([dict get $parameters l] + $grow)}]
+}

@@ -31,6 +31,7 @@ let peak_per_e = 0
 * OPERATING POINT
 op
 echo "study op in $&v(in) id $&@m.xdut.xmin.mINPUT_MODEL[id] gm $&@m.xdut.xmin.mINPUT_MODEL[gm] vdsat $&@m.xdut.xmin.mINPUT_MODEL[vdsat] cgg $&@m.xdut.xmin.mINPUT_MODEL[cgg]"
+echo "study load id $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[id] gm $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[gm] vgs $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[vgs] vds $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[vds]"
 
 * SHAPED PEAK PER ELECTRON
 tran 0.1n 3u 0 0.5n

@@ -28,6 +28,8 @@ proc study::run {corner model cell folder} {
             dict set result biasdecay $value
         } elseif {[regexp "^study op in ($number) id ($number) gm ($number) vdsat ($number) cgg ($number)" $line -> in id gm vdsat cgg]} {
             dict set result op [dict create in $in id $id gm $gm vdsat $vdsat cgg $cgg]
+        } elseif {[regexp "^study load id ($number) gm ($number) vgs ($number) vds ($number)\\s*\$" $line -> id gm vgs vds]} {
+            dict set result load [dict create id $id gm $gm vgs $vgs vds $vds]
         } elseif {[regexp "^study peak_per_e ($number)" $line -> value]} {
             dict set result peak $value
         } elseif {[regexp "^study enc (\\S+) ($number)" $line -> band value]} {
@@ -36,7 +38,7 @@ proc study::run {corner model cell folder} {
             dict set result share $source $value
         }
     }
-    foreach key {biasdecay op peak enc share} {
+    foreach key {biasdecay op load peak enc share} {
         if {![dict exists $result $key]} {
             error "no $key in the output of $path"
         }
@@ -44,10 +46,19 @@ proc study::run {corner model cell folder} {
     return $result
 }
 
-proc study::main {} {
+# Every corner with both input devices, or the one corner and device given
+proc study::main {arguments} {
     variable root
     variable corners
     variable inputs
+    if {[llength $arguments] == 2} {
+        lassign $arguments corners inputs
+        if {![dict exists $csa_levels::corners $corners]} {
+            error "no corner $corners"
+        }
+    } elseif {[llength $arguments] != 0} {
+        error "usage: run.tcl ?corner input-model?"
+    }
     set cell [csa_levels::read_file [file join $root cells csa.spice]]
     set folder [file join $root build study]
     foreach corner $corners {
@@ -61,6 +72,9 @@ proc study::main {} {
                 [dict get $op in] [expr {[dict get $op id] * 1e6}] [expr {[dict get $op gm] * 1e3}] \
                 [expr {[dict get $op gm] / [dict get $op id]}] [expr {[dict get $op vdsat] * 1e3}] \
                 [expr {[dict get $op cgg] * 1e12}]]
+            set load [dict get $result load]
+            puts [format "XMp Id %.1f uA, gm %.4f mS, Vsg %.4f V, Vsd %.4f V" [expr {abs([dict get $load id]) * 1e6}] \
+                [expr {[dict get $load gm] * 1e3}] [expr {abs([dict get $load vgs])}] [expr {abs([dict get $load vds])}]]
             foreach device $csa_levels::devices {
                 set line [format "%-5s Vds - Vdsat (mV):" $device]
                 foreach point $csa_levels::points {
@@ -79,7 +93,7 @@ proc study::main {} {
     }
 }
 
-if {[catch study::main message]} {
+if {[catch {study::main $argv} message]} {
     puts "FAIL: $message"
     exit 1
 }

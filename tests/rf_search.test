@@ -1,0 +1,165 @@
+package require tcltest
+namespace import -force ::tcltest::test
+
+source [file join [file dirname [info script]] .. checks csa_levels.tcl]
+
+namespace eval rf_search {
+    variable root $csa_levels::root
+    variable folder [file join $root build test rf_search]
+    variable standin [file join $root tests cases csa_standin_peaking.spice]
+    variable vdd 1.8
+    variable tolerance 1e-3  ;# the search's stop on resistance
+}
+
+# SPICE NUMBERS
+proc rf_search::spice_value {text} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf]?)$} $text -> number suffix]} {
+        error "not a number: $text"
+    }
+    return [expr {$number * [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]}]
+}
+
+# Parameters of a stand-in, read from its .param lines
+proc rf_search::parameters {path} {
+    set result {}
+    foreach line [split [csa_levels::read_file $path] \n] {
+        if {[regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
+            foreach {name value} [regsub -all {\s*=\s*} $assignments " "] {
+                dict set result $name [spice_value $value]
+            }
+        }
+    }
+    foreach name {a0 kminus kplus r0 v0 vs} {
+        if {![dict exists $result $name]} {
+            error "$path sets no $name"
+        }
+    }
+    return $result
+}
+
+# HAND CALCULATION
+# The stand-in's Rf is r0 exp(-(V - v0) / vs). The .tf from the current into
+# IN to V(OUT, IN) reads Rf (k a0 + 1) / (a0 + 1), with k the mean of the two
+# output gains, which is the small-signal gain at rest.
+proc rf_search::resistance {p biasdecay} {
+    set gain [expr {([dict get $p kplus] + [dict get $p kminus]) / 2}]
+    set a0 [dict get $p a0]
+    return [expr {[dict get $p r0] * exp(-($biasdecay - [dict get $p v0]) / [dict get $p vs]) \
+        * ($gain * $a0 + 1) / ($a0 + 1)}]
+}
+
+# The BIASDECAY at which the .tf reads target
+proc rf_search::biasdecay {p target} {
+    return [expr {[dict get $p v0] - [dict get $p vs] * log($target / [resistance $p [dict get $p v0]])}]
+}
+
+# DECK AND RUN
+# The stand-in with BIASDECAY from a source and the current into IN, and the
+# search as the benches include it, or the text of a patched copy
+proc rf_search::run {name cell target {search ""}} {
+    variable folder
+    variable vdd
+    if {$search eq ""} {
+        set search [csa_levels::inline ".include benches/rf_search.inc"]
+    }
+    set deck "rf_search on a stand-in\n$cell\nXdut in out biasdecay 0 0 0 vdd 0 csa\nVdd vdd 0 $vdd\n"
+    append deck "Vbiasdecay biasdecay 0 $vdd\nIin 0 in dc 0\n.csparam rf_target = $target\n.csparam rf_vmax = $vdd\n"
+    append deck ".control\nset rf_source = vbiasdecay\nset rf_probe = iin\nset rf_output = v(out,in)\n$search\n.endc\n.end\n"
+    return [csa_levels::simulate [file join $folder $name.sp] $deck ""]
+}
+
+# Problems of a search's output against the hand calculation: the printed
+# BIASDECAY missing, printed twice, not a number, or giving a resistance
+# more than the tolerance from target. The half digit that the printout
+# leaves off is allowed on top.
+proc rf_search::problems {output p target} {
+    variable tolerance
+    set values [regexp -all -inline -line {^biasdecay_v = (\S+)\s*$} $output]
+    if {[llength $values] != 2} {
+        return [list "biasdecay_v printed [expr {[llength $values] / 2}] times"]
+    }
+    set text [lindex $values 1]
+    if {![regexp {^[-+]?([0-9]*)\.?([0-9]*)(?:[eE]([-+]?[0-9]+))?$} $text -> whole fraction exponent] \
+            || ![string is double -strict $text]} {
+        return [list "biasdecay_v is '$text'"]
+    }
+    if {$exponent eq ""} {
+        set exponent 0
+    }
+    set rounding [expr {0.5 * 10.0 ** ($exponent - [string length $fraction]) / [dict get $p vs]}]
+    set error [expr {[resistance $p $text] / $target - 1}]
+    if {abs($error) > $tolerance + $rounding} {
+        return [list [format "BIASDECAY %s V gives %.4f%% off rf_target %g" $text [expr {$error * 100}] $target]]
+    }
+    return {}
+}
+
+proc rf_search::check {name target {search ""}} {
+    variable standin
+    set output [run $name [csa_levels::read_file $standin] $target $search]
+    return [problems $output [parameters $standin] $target]
+}
+
+# THE SEARCH AGAINST THE HAND CALCULATION
+foreach target {300e3 1e6 2.3e6} {
+    test rf_search-target-$target "BIASDECAY found for $target Ohm gives it within 0.1%" -body {
+        rf_search::check target_$target $target
+    } -result {}
+}
+
+# The stand-in reaches 35.7 kOhm at BIASDECAY = VDD.
+test rf_search-reach-inside "a target 1% above the reach at VDD is found" -body {
+    set p [rf_search::parameters $rf_search::standin]
+    set target [expr {1.01 * [rf_search::resistance $p $rf_search::vdd]}]
+    rf_search::check reach_inside $target
+} -result {}
+
+test rf_search-reach-outside "a target 1% below the reach at VDD fails the run" -body {
+    set p [rf_search::parameters $rf_search::standin]
+    set target [expr {0.99 * [rf_search::resistance $p $rf_search::vdd]}]
+    rf_search::run reach_outside [csa_levels::read_file $rf_search::standin] $target
+} -returnCodes error -match glob -result {*Error: no BIASDECAY within 0.1% of rf_target*}
+
+# PLANTED: A STOP AT 1%
+# Each target's 1% stop lands between 0.2% and 0.7% off.
+test rf_search-plant-stop "a search that stops within 1% fails at every target" -body {
+    set search [csa_levels::inline ".include benches/rf_search.inc"]
+    if {[regsub -all {lt 1e-3} $search {lt 1e-2} search] != 1} {
+        error "the search has no single stop at 1e-3"
+    }
+    lmap target {300e3 1e6 2.3e6} {
+        llength [rf_search::check plant_$target $target $search]
+    }
+} -result {1 1 1}
+
+# THE HAND CALCULATION AND ITS LIMITS
+test rf_search-hand-limits "0.099% off passes, 0.101% off fails, in both directions" -body {
+    set p [rf_search::parameters $rf_search::standin]
+    lmap error {0.00099 -0.00099 0.00101 -0.00101} {
+        set value [format %.9f [rf_search::biasdecay $p [expr {1e6 * (1 + $error)}]]]
+        llength [rf_search::problems "biasdecay_v = $value" $p 1e6]
+    }
+} -result {0 0 1 1}
+
+test rf_search-missing "an output without BIASDECAY fails" -body {
+    rf_search::problems "rf_top_kohm = 35.7" [rf_search::parameters $rf_search::standin] 1e6
+} -result {{biasdecay_v printed 0 times}}
+
+test rf_search-twice "BIASDECAY printed twice fails" -body {
+    rf_search::problems "biasdecay_v = 1.3\nbiasdecay_v = 1.3" [rf_search::parameters $rf_search::standin] 1e6
+} -result {{biasdecay_v printed 2 times}}
+
+test rf_search-garbled "a garbled BIASDECAY fails" -body {
+    rf_search::problems "biasdecay_v = 1.3.1" [rf_search::parameters $rf_search::standin] 1e6
+} -result {{biasdecay_v is '1.3.1'}}
+
+test rf_search-no-parameter "a stand-in without vs fails" -body {
+    set path [file join $rf_search::folder no_vs.spice]
+    file mkdir $rf_search::folder
+    set handle [open $path w]
+    puts $handle ".param a0 = 1e6 kminus = 1 kplus = 1\n.param r0 = 1meg v0 = 1.3"
+    close $handle
+    rf_search::parameters $path
+} -returnCodes error -match glob -result {*sets no vs}
+
+tcltest::cleanupTests
