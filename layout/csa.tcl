@@ -6,10 +6,10 @@ package require ratcsa
 # Sizes follow cells/csa.spice, one finger per m there
 set devices {
     min {type nfet_01v8_lvt w 10 l 0.5 nf 80 dummies 1}
-    mcn {type nfet_01v8 w 10 l 0.5 nf 40 dummies 1 body tap}
+    mcn {type nfet_01v8_lvt w 10 l 1.5 nf 60 dummies 1 body tap}
     mf  {type nfet_01v8 w 0.42 l 8 nf 1 body tap}
-    mcp {type pfet_01v8 w 10 l 0.15 nf 16 dummies 1}
-    mp  {type pfet_01v8 w 10 l 4 nf 20 dummies 1}
+    mcp {type pfet_01v8_lvt w 10 l 1 nf 16 dummies 1}
+    mp  {type pfet_01v8_lvt w 10 l 4 nf 20 dummies 1}
 }
 
 # Terminal to net, and the channel each terminal leaves by. Source and body
