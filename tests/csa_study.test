@@ -257,12 +257,83 @@ test csa_study-gamma-no-device {the kit's noise factor of a cell without XMp fai
 test csa_study-plant-xmcp {the study reading XMcp's noise as XMp's share fails} -body {
     set copy [csa_study::copy plant_xmcp]
     csa_study::patch [file join $copy benches study csa_study.sp] \
-        {let share = "onoise.m.xdut.xmp.msky130_fd_pr__pfet_01v8"} \
-        {let share = "onoise.m.xdut.xmcp.msky130_fd_pr__pfet_01v8"}
+        {let share = "onoise.m.xdut.xmp.mXMP_MODEL"} \
+        {let share = "onoise.m.xdut.xmcp.mXMCP_MODEL"}
     set block [csa_study::block [exec tclsh [file join $copy benches study run.tcl] tt nfet_01v8_lvt] tt nfet_01v8_lvt]
     set gamma [csa_study::kit_gamma $csa_study::cell tt [dict get $block load vsg] [dict get $block load vsd]]
     llength [csa_study::load_problems $block [csa_study::load_hand $block tt $gamma]]
 } -result 1
+
+# SHARE OF THE BIAS CELL
+# A second simulation: the bias cell replaced by noiseless sources at its own
+# operating point. The bias share is what the total loses, in power.
+source [file join $csa_study::root benches study run.tcl]
+
+proc csa_study::bias_levels {corner} {
+    variable root
+    variable folder
+    lassign [dict get $csa_levels::corners $corner] process temp
+    set cell [csa_levels::read_file [file join $root cells csa.spice]]
+    set fixture [csa_levels::inline [csa_levels::read_file [file join $root benches csa_fixture.inc]]]
+    set deck "[csa_levels::kit_header $process $temp]$cell\n${fixture}Iin 0 in dc 0\n"
+    append deck ".control\nop\necho \"bias levels \$&v(vbp) \$&v(vcasp) \$&v(vcasn)\"\n.endc\n.end\n"
+    set output [csa_levels::simulate [file join $folder bias_levels_$corner.sp] $deck]
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -line "^bias levels ($number) ($number) ($number)\\s*\$" $output -> vbp vcasp vcasn]} {
+        error "no bias levels in the output"
+    }
+    return [list $vbp $vcasp $vcasn]
+}
+
+proc csa_study::quiet_bias {copy levels} {
+    lassign $levels vbp vcasp vcasn
+    csa_study::patch [file join $copy benches csa_fixture.inc] \
+        {Xbias shdn vbp vcasp vcasn vpb vnb vnf vdd 0 bias} \
+        "Vbp vbp 0 $vbp\nVcasp vcasp 0 $vcasp\nVcasn vcasn 0 $vcasn"
+    csa_study::patch [file join $copy benches study csa_study.sp] BIAS_SHARES ""
+}
+
+proc csa_study::bias_within {share} {
+    return [expr {$share < 150}]
+}
+
+test csa_study-bias-limit {a bias share of 149.9 e- passes and 150.1 e- fails} -body {
+    list [csa_study::bias_within 149.9] [csa_study::bias_within 150.1]
+} -result {1 0}
+
+test csa_study-bias-ss-hot {the bias cell adds under 150 e- to the CSA at ss 85 C} -body {
+    set share [dict get [csa_study::block $csa_study::output ss_hot nfet_01v8_lvt] share bias]
+    csa_study::bias_within $share
+} -result 1
+
+test csa_study-bias-second {the bias share agrees within 10% with the ENC lost when the bias is noiseless} -body {
+    set copy [csa_study::copy quiet_bias]
+    csa_study::quiet_bias $copy [csa_study::bias_levels ss_hot]
+    set bench [exec tclsh [file join $copy benches study run.tcl] ss_hot nfet_01v8_lvt]
+    if {![regexp -line {^ENC 0.01Hz-1THz ([0-9.]+) e-$} $bench -> quiet]} {
+        error "no ENC from the study with quiet bias"
+    }
+    set block [csa_study::block $csa_study::output ss_hot nfet_01v8_lvt]
+    set lines [split $csa_study::output \n]
+    set start [lsearch -glob $lines "== ss_hot, input nfet_01v8_lvt, *"]
+    set total ""
+    foreach line [lrange $lines $start end] {
+        if {[regexp {^ENC 0.01Hz-1THz ([0-9.]+) e-$} $line -> total]} {
+            break
+        }
+    }
+    set lost [expr {sqrt($total ** 2 - $quiet ** 2)}]
+    set share [dict get $block share bias]
+    list [expr {abs($lost / $share - 1) < 0.10}] [format "%.0f against %.0f" $lost $share]
+} -match glob -result {1 *}
+
+test csa_study-bias-unknown {a bias device with no known noise vector fails} -body {
+    study::bias_shares "XQ1 a b c sky130_fd_pr__npn_05v5 m=1\n"
+} -returnCodes error -result {no noise vector known for xq1 (sky130_fd_pr__npn_05v5) of the bias cell}
+
+test csa_study-bias-empty {a bias cell with no devices fails} -body {
+    study::bias_shares ".subckt bias A B\n.ends bias\n"
+} -returnCodes error -result {the bias cell has no devices}
 
 test csa_study-missing-block {a missing corner fails} -body {
     csa_study::block "== ss_hot, input nfet_01v8_lvt, Mf at 1 MOhm\nshaped peak 0.1 uV per electron\n  share mf 200 e-\n" tt nfet_01v8_lvt

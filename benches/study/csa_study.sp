@@ -31,7 +31,7 @@ let peak_per_e = 0
 * OPERATING POINT
 op
 echo "study op in $&v(in) id $&@m.xdut.xmin.mINPUT_MODEL[id] gm $&@m.xdut.xmin.mINPUT_MODEL[gm] vdsat $&@m.xdut.xmin.mINPUT_MODEL[vdsat] cgg $&@m.xdut.xmin.mINPUT_MODEL[cgg]"
-echo "study load id $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[id] gm $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[gm] vgs $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[vgs] vds $&@m.xdut.xmp.msky130_fd_pr__pfet_01v8[vds]"
+echo "study load id $&@m.xdut.xmp.mXMP_MODEL[id] gm $&@m.xdut.xmp.mXMP_MODEL[gm] vgs $&@m.xdut.xmp.mXMP_MODEL[vgs] vds $&@m.xdut.xmp.mXMP_MODEL[vds]"
 
 * SHAPED PEAK PER ELECTRON
 tran 0.1n 3u 0 0.5n
@@ -64,20 +64,28 @@ echo "study share input $&enc_share"
 let share = "onoise.m.xdut.xmin.mINPUT_MODEL.1overf"
 let enc_share = sqrt(vecmax(integ(share^2 * weight))) / peak_per_e
 echo "study share input_1overf $&enc_share"
-let share = "onoise.m.xdut.xmcn.msky130_fd_pr__nfet_01v8"
+let share = "onoise.m.xdut.xmcn.mXMCN_MODEL"
 let enc_share = sqrt(vecmax(integ(share^2 * weight))) / peak_per_e
 echo "study share nfet_cascode $&enc_share"
-let share = "onoise.m.xdut.xmcp.msky130_fd_pr__pfet_01v8"
+let share = "onoise.m.xdut.xmcp.mXMCP_MODEL"
 let enc_share = sqrt(vecmax(integ(share^2 * weight))) / peak_per_e
 echo "study share pfet_cascode $&enc_share"
-let share = "onoise.m.xdut.xmp.msky130_fd_pr__pfet_01v8"
+let share = "onoise.m.xdut.xmp.mXMP_MODEL"
 let enc_share = sqrt(vecmax(integ(share^2 * weight))) / peak_per_e
 echo "study share pfet_source $&enc_share"
-let share = "onoise.m.xdut.xmf.msky130_fd_pr__nfet_01v8"
+let share = "onoise.m.xdut.xmf.mXMF_MODEL"
 let enc_share = sqrt(vecmax(integ(share^2 * weight))) / peak_per_e
 echo "study share mf $&enc_share"
 let share = "onoise.m.xmpz.msky130_fd_pr__nfet_01v8"
 let enc_share = sqrt(vecmax(integ(share^2 * weight))) / peak_per_e
 echo "study share mpz $&enc_share"
+
+* SHARE OF THE BIAS CELL
+* run.tcl puts one line a device of the bias cell here, each adding its
+* power to bias_power.
+let bias_power = 0
+BIAS_SHARES
+let enc_share = sqrt(bias_power) / peak_per_e
+echo "study share bias $&enc_share"
 .endc
 .end

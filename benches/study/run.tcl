@@ -14,11 +14,43 @@ proc study::variant {cell model} {
     return $result
 }
 
+# One line a device of the bias cell, adding its output noise power behind
+# the CR-RC to bias_power. The fixture names the bias instance Xbias.
+proc study::bias_shares {bias} {
+    set lines {}
+    foreach line [split [string map [list "\n+" " "] $bias] \n] {
+        if {![regexp -nocase {^(X\S+)\s} $line -> name]} {
+            continue
+        }
+        set words [lsearch -all -inline -not -glob [lrange $line 1 end] *=*]
+        set model [string tolower [lindex $words end]]
+        set name [string tolower $name]
+        if {[regexp {^sky130_fd_pr__[np]fet_} $model]} {
+            set vectors [list onoise.m.xbias.$name.m$model]
+        } elseif {[regexp {^sky130_fd_pr__res_high_po} $model]} {
+            set vectors [list onoise_r.xbias.$name.rbody onoise_r.xbias.$name.rhead]
+        } else {
+            error "no noise vector known for $name ($model) of the bias cell"
+        }
+        foreach vector $vectors {
+            lappend lines "let bias_power = bias_power + vecmax(integ($vector^2 * weight))"
+        }
+    }
+    if {![llength $lines]} {
+        error "the bias cell has no devices"
+    }
+    return [join $lines \n]
+}
+
 proc study::run {corner model cell folder} {
     variable root
     lassign [dict get $csa_levels::corners $corner] process temp
     set body [join [lrange [split [csa_levels::read_file [file join $root benches study csa_study.sp]] \n] 1 end] \n]
-    set body [string map [list INPUT_MODEL sky130_fd_pr__$model] $body]
+    set models [csa_levels::models $cell]
+    set bias [csa_levels::read_file [file join $root cells bias.spice]]
+    set body [string map [list INPUT_MODEL sky130_fd_pr__$model XMCN_MODEL [dict get $models XMcn] \
+        XMCP_MODEL [dict get $models XMcp] XMP_MODEL [dict get $models XMp] XMF_MODEL sky130_fd_pr__nfet_01v8 \
+        BIAS_SHARES [bias_shares $bias]] $body]
     set path [file join $folder ${corner}_$model.sp]
     set output [csa_levels::simulate $path "[csa_levels::kit_header $process $temp]$cell\n[csa_levels::inline $body]"]
     set result {}
@@ -93,7 +125,9 @@ proc study::main {arguments} {
     }
 }
 
-if {[catch {study::main $argv} message]} {
-    puts "FAIL: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {study::main $argv} message]} {
+        puts "FAIL: $message"
+        exit 1
+    }
 }
