@@ -3,8 +3,8 @@
 XMin oa VA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=8
 XMcn ob VCASN oa VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1.5 m=6
 XMp ob VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=4 m=2
-XMfo VDD ob SHA VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=4
-XMfs SHA VNF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 m=6
+XMfo VDD ob SHA VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 m=12
+XMfs SHA VNF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 m=9
 XCc VSS ob VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 m=1
 XRsh1 SHA rsh1 VSS sky130_fd_pr__res_high_po W=0.35 L=12.95
 XRsh2 rsh1 rsh2 VSS sky130_fd_pr__res_high_po W=0.35 L=12.95
@@ -21,8 +21,8 @@ XCsh SHA VA sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=6
 XMinr oar var VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=8
 XMcnr obr VCASN oar VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1.5 m=6
 XMpr obr VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=4 m=2
-XMfor VDD obr REF VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=4
-XMfsr REF VNF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 m=6
+XMfor VDD obr REF VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 m=12
+XMfsr REF VNF VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 m=9
 XCcr VSS obr VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=10 m=2
 XRshr1 REF rshr1 VSS sky130_fd_pr__res_high_po W=0.35 L=12.95
 XRshr2 rshr1 rshr2 VSS sky130_fd_pr__res_high_po W=0.35 L=12.95
