@@ -17,6 +17,7 @@ namespace eval csa_bench {
     variable pulse_centre 0.55e-9
     variable rest 0.6
     variable vdd 1.8
+    variable agreement 0.3  ;# points between the figure and a second method
 }
 
 # SPICE NUMBERS
@@ -72,8 +73,10 @@ proc csa_bench::cabs {a} {
 
 # HAND CALCULATION
 # With A(s) = a0 / ((1 + s/w1)(1 + s/wp2)) and Yf = 1/Rf + s Cf, node IN
-# gives Vloop / I = -1 / D(s), D = Yf (1 + 1/A) + s Cd / A. s is complex.
-proc csa_bench::denominator {p rf s} {
+# gives Vloop / I = -1 / D(s), D = Yf (1 + 1/A) + s Cd / A. A resistor of
+# conductance leak from OUT, which is gain times Vloop, to IN adds
+# leak (gain + 1/A). s is complex.
+proc csa_bench::denominator {p rf s {leak 0} {gain 1}} {
     variable detector
     set w1 [expr {2 * acos(-1) * [dict get $p fu] / [dict get $p a0]}]
     set wp2 [expr {2 * acos(-1) * [dict get $p fp2]}]
@@ -81,17 +84,18 @@ proc csa_bench::denominator {p rf s} {
         [list [expr {(1 + [lindex $s 0] / $wp2) / [dict get $p a0]}] [expr {[lindex $s 1] / $wp2 / [dict get $p a0]}]]]
     set feedback [list [expr {1 / $rf + [lindex $s 0] * [dict get $p cf]}] [expr {[lindex $s 1] * [dict get $p cf]}]]
     set detector_admittance [list [expr {[lindex $s 0] * $detector}] [expr {[lindex $s 1] * $detector}]]
-    return [cadd [cmul $feedback [cadd {1 0} $inverse_gain]] [cmul $detector_admittance $inverse_gain]]
+    set leak_term [cmul [list $leak 0] [cadd [list $gain 0] $inverse_gain]]
+    return [cadd [cadd [cmul $feedback [cadd {1 0} $inverse_gain]] [cmul $detector_admittance $inverse_gain]] $leak_term]
 }
 
-# Slow real pole of the loop (near -1/(Rf Cf)) and dD/ds there, by Newton.
-proc csa_bench::slow_pole {p rf} {
-    set s [expr {-1 / ($rf * [dict get $p cf])}]
+# Slow real pole of the loop and dD/ds there, by Newton from -1/(R Cf)
+proc csa_bench::slow_pole {p rf {leak 0} {gain 1}} {
+    set s [expr {-(1.0 / $rf + $leak * $gain) / [dict get $p cf]}]
     for {set step 0} {$step < 50} {incr step} {
         set h [expr {abs($s) * 1e-6}]
-        set value [lindex [denominator $p $rf [list $s 0]] 0]
-        set slope [expr {([lindex [denominator $p $rf [list [expr {$s + $h}] 0]] 0] \
-            - [lindex [denominator $p $rf [list [expr {$s - $h}] 0]] 0]) / (2 * $h)}]
+        set value [lindex [denominator $p $rf [list $s 0] $leak $gain] 0]
+        set slope [expr {([lindex [denominator $p $rf [list [expr {$s + $h}] 0] $leak $gain] 0] \
+            - [lindex [denominator $p $rf [list [expr {$s - $h}] 0] $leak $gain] 0]) / (2 * $h)}]
         set next [expr {$s - $value / $slope}]
         if {abs($next - $s) < 1e-12 * abs($s)} {
             return [list $next $slope]
@@ -121,12 +125,16 @@ proc csa_bench::expected {p} {
     dict set result rf_top_kohm [expr {$rf_top * $scale / 1e3}]
     dict set result cf_ff [expr {$cf_reference * 1e15}]
 
-    # charge: after the loop settles, Vloop = -Q exp(p t) / D'(p). The whole
-    # response integrates to -Q / D(0), so v + (1/tau) times its integral
-    # to t1 is -p Q / D(0) once the fast poles have died away.
-    lassign [slow_pole $p $rf] pole slope
-    set dc [expr {1.0 / [lindex [denominator $p $rf {0 0}] 0]}]
+    # charge: BIASDECAY at 0 leaves Rf at r0 exp(v0 / vs), with the ideal
+    # rf_target from OUT to IN. Once the loop has settled, Vloop =
+    # -Q exp(p t) / D'(p). The whole response integrates to -Q / D(0), so
+    # v + (1/tau) times its integral to t1 is -p Q / D(0) once the fast poles
+    # have died away.
+    set rf_off [expr {[dict get $p r0] * exp([dict get $p v0] / [dict get $p vs])}]
+    set conductance [expr {1.0 / $rf_target}]
     foreach {sign gain name} [list 1 [dict get $p kminus] plus -1 [dict get $p kplus] minus] {
+        lassign [slow_pole $p $rf_off $conductance $gain] pole slope
+        set dc [expr {1.0 / [lindex [denominator $p $rf_off {0 0} $conductance $gain] 0]}]
         set step [expr {-$sign * $charge * $gain / $slope}]
         set whole [expr {-$sign * $charge * $gain * $dc}]
         dict set result base_$name $rest
@@ -140,12 +148,17 @@ proc csa_bench::expected {p} {
     set minus [dict get $result gain_err_minus_pct]
     dict set result gain_err_pct [expr {abs($minus) > abs($plus) ? $minus : $plus}]
 
-    # peaking on the bench's grid, 50 points a decade from 1 Hz to 1 GHz
+    # peaking on the bench's grid, 50 points a decade from 1 Hz to 1 GHz,
+    # with the channel charge of a stand-in that has one at rest across Cf
+    set ac $p
+    if {[dict exists $p ct]} {
+        dict set ac cf [expr {[dict get $p cf] - [dict get $p ct]}]
+    }
     set reference {}
     set peak -1e9
     for {set k 0} {$k <= 450} {incr k} {
         set omega [expr {2 * acos(-1) * 10 ** ($k / 50.0)}]
-        set response [expr {$average / [cabs [denominator $p $rf [list 0 $omega]]]}]
+        set response [expr {$average / [cabs [denominator $ac $rf [list 0 $omega]]]}]
         if {$reference eq ""} {
             set reference $response
         }
@@ -247,7 +260,7 @@ proc csa_bench::check {case {bench ""}} {
 }
 
 # STAND-INS AGAINST THE HAND CALCULATION
-foreach case {asym_plus_worse asym_minus_worse gain_low gain_high peaking slow_rise} {
+foreach case {asym_plus_worse asym_minus_worse gain_low gain_high peaking slow_rise channel} {
     test csa_bench-standin-$case "bench figures of stand-in $case match the hand calculation" -body {
         csa_bench::check $case
     } -result {}
@@ -271,46 +284,71 @@ test csa_bench-hand-limits "the limit stand-ins lie just past the rows' limits" 
 } -result {-5.1 5.1 1}
 
 # PATCHED MEASURES MUST FAIL
+# Each patched copy must miss the hand calculation in a gain figure, not
+# only in a raw value.
+proc csa_bench::gain_missed {problems} {
+    return [expr {[lsearch -glob $problems gain_err_*] >= 0}]
+}
+
 test csa_bench-patch-sign "a flipped sign of the positive charge fails" -body {
     set bench [csa_bench::patch [csa_bench::bench] \
         {let err_plus = 100 * (step_plus * cf / (-qpulse) - 1)} \
         {let err_plus = 100 * (step_plus * cf / qpulse - 1)}]
-    expr {[llength [csa_bench::check asym_plus_worse $bench]] > 0}
+    csa_bench::gain_missed [csa_bench::check asym_plus_worse $bench]
 } -result 1
 
 test csa_bench-patch-smaller "taking the smaller gain error fails" -body {
     set bench [csa_bench::patch [csa_bench::bench] \
         {if abs(err_minus) gt abs(err_plus)} \
         {if abs(err_minus) lt abs(err_plus)}]
-    expr {[llength [csa_bench::check asym_plus_worse $bench]] > 0}
+    csa_bench::gain_missed [csa_bench::check asym_plus_worse $bench]
 } -result 1
 
 test csa_bench-patch-greatest "taking the greatest gain error instead of the farthest fails" -body {
     set bench [csa_bench::patch [csa_bench::bench] \
         {if abs(err_minus) gt abs(err_plus)} \
         {if err_minus gt err_plus}]
-    expr {[llength [csa_bench::check asym_plus_worse $bench]] > 0}
+    csa_bench::gain_missed [csa_bench::check asym_plus_worse $bench]
 } -result 1
 
 test csa_bench-patch-least "taking the least gain error instead of the farthest fails" -body {
     set bench [csa_bench::patch [csa_bench::bench] \
         {if abs(err_minus) gt abs(err_plus)} \
         {if err_minus lt err_plus}]
-    expr {[llength [csa_bench::check gain_high $bench]] > 0}
+    csa_bench::gain_missed [csa_bench::check gain_high $bench]
 } -result 1
 
 test csa_bench-patch-extrapolated "the decay alone extrapolated back to the pulse fails on a 10 ns rise" -body {
     set bench [csa_bench::patch [csa_bench::bench] \
-        {let step_plus = a1 + (area_plus - base_plus * (t1_plus - tplus)) / tau_plus} \
+        {let step_plus = a1 + (area_plus - base_plus * (t1 - tpulse)) / tau} \
         {let step_plus = a1 * (a1 / a2)^(sample1 / (sample2 - sample1))}]
-    expr {[llength [csa_bench::check slow_rise $bench]] > 0}
+    csa_bench::gain_missed [csa_bench::check slow_rise $bench]
 } -result 1
 
 test csa_bench-patch-integral-sign "the integral of the decay with the wrong sign fails" -body {
     set bench [csa_bench::patch [csa_bench::bench] \
-        {let step_minus = a1 + (area_minus - base_minus * (t1_minus - tminus)) / tau_minus} \
-        {let step_minus = a1 - (area_minus - base_minus * (t1_minus - tminus)) / tau_minus}]
-    expr {[llength [csa_bench::check slow_rise $bench]] > 0}
+        {let step_minus = a1 + (area_minus - base_minus * (t1 - tpulse)) / tau} \
+        {let step_minus = a1 - (area_minus - base_minus * (t1 - tpulse)) / tau}]
+    csa_bench::gain_missed [csa_bench::check slow_rise $bench]
+} -result 1
+
+test csa_bench-patch-early "the first sample 20 ns after the pulse fails on a 10 ns rise" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {let t1 = tpulse + 0.55n + sample1} \
+        {let t1 = tpulse + 0.55n + 20n}]
+    csa_bench::gain_missed [csa_bench::check slow_rise $bench]
+} -result 1
+
+test csa_bench-patch-edge "the base read at the end of the pulse fails on a 10 ns rise" -body {
+    set bench [csa_bench::patch [csa_bench::bench] \
+        {meas tran base_minus find v(out) at=$&tpulse} \
+        {meas tran base_minus find v(out) at=1.0011u}]
+    csa_bench::gain_missed [csa_bench::check slow_rise $bench]
+} -result 1
+
+test csa_bench-patch-mf-on "the step read with the channel charge of Mf left on fails" -body {
+    set bench [csa_bench::patch [csa_bench::bench] {alter vbiasdecay dc = 0} {}]
+    csa_bench::gain_missed [csa_bench::check channel $bench]
 } -result 1
 
 test csa_bench-patch-min "the least excess in place of the largest fails" -body {
@@ -348,5 +386,75 @@ test csa_bench-tolerance "a figure 2.5% off fails and 1.5% off passes" -body {
 test csa_bench-parse "figures are read from name = value lines only" -body {
     csa_bench::figures "Doing analysis at TEMP = 27.0\npeak_db = 1.05\nbase_plus           =  6.0e-01\n"
 } -result {peak_db 1.05 base_plus 6.0e-01}
+
+# SECOND METHODS ON THE CSA SCHEMATIC
+# At tt, each sign of the figure must lie within 0.3 points of the charge
+# that the pole-zero load passes on with Mf on, at 300 kOhm, and of the step
+# read 1 us after the pulse with Mf at BIASDECAY = 0.6 V and 1 G across it,
+# at 2.3 MOhm. The step with Mf off holds the loop's error at DC, which the
+# decay through 300 kOhm is too fast to see.
+
+# The one value printed under name, which must be a finite number
+proc csa_bench::value {output name} {
+    set values {}
+    dict for {found printed} [figures $output] {
+        if {$found eq $name} {
+            set values $printed
+        }
+    }
+    if {[llength $values] != 1} {
+        error "$name printed [llength $values] times"
+    }
+    set text [lindex $values 0]
+    if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
+        error "$name is '$text'"
+    }
+    return $text
+}
+
+# Problems of the figure's two signs against a second method's
+proc csa_bench::agree {figure second method} {
+    variable agreement
+    set problems {}
+    foreach sign {plus minus} {
+        set first [value $figure gain_err_${sign}_pct]
+        set other [value $second ${method}_err_${sign}_pct]
+        if {abs($first - $other) > $agreement} {
+            lappend problems [format "%s: %.3f against %.3f" $sign $first $other]
+        }
+    }
+    return $problems
+}
+
+proc csa_bench::schematic {name deck {rf_target ""}} {
+    variable root
+    set cell [csa_levels::read_file [file join $root cells csa.spice]]
+    return [run $name $cell [csa_levels::read_file [file join $root $deck]] $rf_target]
+}
+
+test csa_bench-second-pz "the figure agrees with the charge that the pole-zero load passes on at 300 kOhm" -body {
+    csa_bench::agree [csa_bench::schematic schematic_fast benches/csa.sp 300e3] \
+        [csa_bench::schematic schematic_pz tests/cases/csa_gain_pz.sp 300e3] pz
+} -result {}
+
+test csa_bench-second-direct "the figure agrees with the step read 1 us after the pulse at 2.3 MOhm" -body {
+    csa_bench::agree [csa_bench::schematic schematic_slow benches/csa.sp 2.3e6] \
+        [csa_bench::schematic schematic_direct tests/cases/csa_gain_direct.sp] direct
+} -result {}
+
+test csa_bench-agree-limits "0.29 points apart passes and 0.31 fails, for either sign" -body {
+    set figure "gain_err_plus_pct = -2.40\ngain_err_minus_pct = -2.30\n"
+    list [csa_bench::agree $figure "direct_err_plus_pct = -2.69\ndirect_err_minus_pct = -2.01\n" direct] \
+        [csa_bench::agree $figure "direct_err_plus_pct = -2.71\ndirect_err_minus_pct = -2.30\n" direct] \
+        [csa_bench::agree $figure "direct_err_plus_pct = -2.40\ndirect_err_minus_pct = -1.99\n" direct]
+} -result {{} {{plus: -2.400 against -2.710}} {{minus: -2.300 against -1.990}}}
+
+test csa_bench-agree-missing "a second method without its minus sign fails" -body {
+    csa_bench::agree "gain_err_plus_pct = -2.40\ngain_err_minus_pct = -2.30\n" "direct_err_plus_pct = -2.41\n" direct
+} -returnCodes error -result {direct_err_minus_pct printed 0 times}
+
+test csa_bench-agree-garbled "a garbled figure fails" -body {
+    csa_bench::agree "gain_err_plus_pct = -2.40\ngain_err_minus_pct = nan\n" "direct_err_plus_pct = -2.41\ndirect_err_minus_pct = -2.31\n" direct
+} -returnCodes error -result {gain_err_minus_pct is 'nan'}
 
 cleanupTests

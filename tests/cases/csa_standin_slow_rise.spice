@@ -1,4 +1,4 @@
-* Loop rise of about 10 ns against Rf Cf of 412 ns. The step reads 2.4 points above the output gains of 0.97 and 1.03, and the decay alone extrapolated back to the pulse about 2.4 points more.
+* Loop rise of about 10 ns against Rf Cf of 412 ns. The step reads 2.3 and 2.6 points above the output gains of 0.97 and 1.03, and the decay alone extrapolated back to the pulse 2.5 points more.
 .subckt csa IN OUT BIASDECAY VBP VCASP VCASN VDD VSS
 .param a0 = 1e6 fu = 479meg fp2 = 10g cf = 412.09f
 .param kminus = 0.97 kplus = 1.03
