@@ -13,19 +13,22 @@ build/gds/%.gds: layout/%.tcl $(wildcard ratcsa/*.tcl)
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -n 40 build/gds/$*.log; exit 1; }
 	test -s $@
 
-check: layout
+check:
 	tclsh checks/csa_levels.tcl
+	tclsh checks/pasa_levels.tcl
 
 # signoff's last line, its verdict, is held back and printed after the
-# test summary, so the two close the output. Through the pipe, signoff
-# prints its groups only when it ends.
+# test summary, so the two close the output. signoff buffers its output in
+# a pipe, so it runs under script, whose terminal makes it print each group
+# as it ends.
 test: layout
 	@mkdir -p build/test; \
 	rm -f build/test/summary build/test/signoff.log build/test/signoff.status; \
 	status=0; \
 	tclsh tests/all.tcl || status=1; \
 	echo "signoff run signoff/pasa.toml is starting"; \
-	{ signoff run signoff/pasa.toml; echo $$? >build/test/signoff.status; } | tee build/test/signoff.log | sed '$$d'; \
+	{ script -qefc "signoff run signoff/pasa.toml" /dev/null </dev/null; echo $$? >build/test/signoff.status; } \
+		| sed -u 's/\r$$//' | tee build/test/signoff.log | sed -u '$$d'; \
 	[ "$$(cat build/test/signoff.status)" = 0 ] || status=1; \
 	cat build/test/summary 2>/dev/null || { echo "0 passed, 1 failed"; status=1; }; \
 	verdict=$$(tail -n 1 build/test/signoff.log); \

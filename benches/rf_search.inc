@@ -13,6 +13,7 @@ let biasdecay_found = 0
 let rf_found = 0
 let rfs_step = 0
 let rfs_done = 0
+let rfs_tolerance = 1e-3
 let rfs_low = 0
 let rfs_high = rf_vmax
 let rfs_flow = 0
@@ -31,9 +32,15 @@ let rf_found = abs(transfer_function)
 let rfs_fhigh = ln(rf_found / rf_target)
 destroy $curplot
 let biasdecay_found = rfs_high
+if abs(rfs_fhigh) lt rfs_tolerance
+  let rfs_done = 1
+end
 let rfs_low = rfs_high
 let rfs_flow = rfs_fhigh
 while rfs_flow le 0
+  if rfs_done eq 1
+    break
+  end
   let rfs_low = rfs_low - 0.25
   if rfs_low lt 0
     break
@@ -42,6 +49,12 @@ while rfs_flow le 0
   tf $rf_output $rf_probe
   let rfs_f = ln(abs(transfer_function) / rf_target)
   destroy $curplot
+  if abs(rfs_f) lt rfs_tolerance
+    let biasdecay_found = rfs_low
+    let rf_found = rf_target * exp(rfs_f)
+    let rfs_done = 1
+    break
+  end
   if rfs_f le 0
     let rfs_high = rfs_low
     let rfs_fhigh = rfs_f
@@ -52,34 +65,36 @@ end
 
 * regula falsi on f with the Illinois step, which halves the value kept at
 * the end that stays put twice in a row
-if rfs_flow gt 0
-  if rfs_fhigh lt 0
-    while rfs_step lt 40
-      let biasdecay_found = rfs_high - rfs_fhigh * (rfs_high - rfs_low) / (rfs_fhigh - rfs_flow)
-      alter $rf_source dc = biasdecay_found
-      tf $rf_output $rf_probe
-      let rf_found = abs(transfer_function)
-      destroy $curplot
-      let rfs_step = rfs_step + 1
-      if abs(rf_found / rf_target - 1) lt 1e-3
-        let rfs_done = 1
-        break
-      end
-      let rfs_f = ln(rf_found / rf_target)
-      if rfs_f gt 0
-        let rfs_low = biasdecay_found
-        let rfs_flow = rfs_f
-        if rfs_side eq -1
-          let rfs_fhigh = rfs_fhigh / 2
+if rfs_done eq 0
+  if rfs_flow gt 0
+    if rfs_fhigh lt 0
+      while rfs_step lt 40
+        let biasdecay_found = rfs_high - rfs_fhigh * (rfs_high - rfs_low) / (rfs_fhigh - rfs_flow)
+        alter $rf_source dc = biasdecay_found
+        tf $rf_output $rf_probe
+        let rf_found = abs(transfer_function)
+        destroy $curplot
+        let rfs_step = rfs_step + 1
+        if abs(rf_found / rf_target - 1) lt rfs_tolerance
+          let rfs_done = 1
+          break
         end
-        let rfs_side = -1
-      else
-        let rfs_high = biasdecay_found
-        let rfs_fhigh = rfs_f
-        if rfs_side eq 1
-          let rfs_flow = rfs_flow / 2
+        let rfs_f = ln(rf_found / rf_target)
+        if rfs_f gt 0
+          let rfs_low = biasdecay_found
+          let rfs_flow = rfs_f
+          if rfs_side eq -1
+            let rfs_fhigh = rfs_fhigh / 2
+          end
+          let rfs_side = -1
+        else
+          let rfs_high = biasdecay_found
+          let rfs_fhigh = rfs_f
+          if rfs_side eq 1
+            let rfs_flow = rfs_flow / 2
+          end
+          let rfs_side = 1
         end
-        let rfs_side = 1
       end
     end
   end

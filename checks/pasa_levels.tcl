@@ -637,6 +637,23 @@ proc pasa_levels::shortfalls {entries} {
 }
 
 # RUN
+# The text less its .include lines of cell files that the walk reads as
+# well; an include of any other file is an error
+proc pasa_levels::without_includes {text files} {
+    set tails [lmap path $files {file tail $path}]
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name]} {
+            if {[file tail $name] ni $tails} {
+                error "a cell includes $name, which is no cell of the walk"
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
 # Hierarchy of the top cell in folder as a dict: top, devices, cells (the
 # text of every cell file read), nets, followers and copy (the top cell
 # with an ideal source on the reference)
@@ -650,7 +667,7 @@ proc pasa_levels::prepare {folder top} {
     foreach path $files {
         set text [csa_levels::read_file $path]
         set known [dict merge $known [definitions $text]]
-        append cells $text
+        append cells [without_includes $text $files]
     }
     lassign $reference instance port
     set copy [ideal_copy [csa_levels::read_file [lindex $files 0]] $top $instance $port ${top}_ideal_ref ref_ideal $known]

@@ -2,23 +2,41 @@
 PASA datasheet
 ==============
 
-Charge-sensitive amplifier
-==========================
+The PASA turns the charge of a detector pad into a differential
+semi-Gaussian pulse for an ADC. A charge-sensitive amplifier (CSA)
+integrates the charge on Cf, a pole-zero network passes its step on as a
+charge pulse, stage A turns that into an exponential (the CR stage), and the
+fully differential stage B filters it (the RC stage). The shaping is CR-RC
+with equal time constants, so the pulse peaks about 120 ns after the charge
+arrives. A constant-gm bias cell feeds every stage and stops them all in
+shutdown.
 
-The CSA is the first stage of the PASA. It integrates the charge from a
-detector pad on a feedback capacitor Cf and hands the step to the pole-zero
-network. A single nfet_01v8_lvt input device in common source drives an nfet
-cascode, and a cascoded pfet current source is its load. The output OUT is
-the cascode node itself, so the loop has one dominant pole, set by Cf, Cpz
-and the wiring on OUT. Mf, an nfet_01v8 in its linear region between OUT and
-IN, discharges Cf with the time constant Rf Cf. The user sets Rf through the
-gate voltage BIASDECAY.
+Every figure below names the run that made it. The chain has no layout yet
+except the CSA, so the figures of the chain are schematic figures, and the
+rows of the specification stand in signoff/pending until the PASA is laid
+out and extracted.
 
-The cell is ``cells/csa.spice``. Mf and Cf carry no DC current, so IN and OUT
-rest at the gate voltage of the input device at 400 uA (0.508 V at tt,
-0.496 V at ss 85 C and 0.530 V at ff -40 C). Positive charge moves OUT down
-and negative charge moves it up, by 146 mV at 60 fC with the kit's 412 fF.
-The level check below holds OUT at the plan's 143 mV.
+Chain
+=====
+
+======== ======================== ==================================================================
+Cell     File                     Content
+======== ======================== ==================================================================
+csa      ``cells/csa.spice``      input device, nfet cascode, cascoded pfet load, Cf (2 units), Mf
+pz       ``cells/pz.spice``       Mpz (4 copies of Mf) in parallel with Cpz (8 units), csa_out to va
+shaper_a ``cells/shaper_a.spice`` stage A with Rsh1 and Csh1 (6 units), and its no-signal replica
+shaper_b ``cells/shaper_b.spice`` stage B with R2, Rf2 and Cf2 (2 units), common-mode loop, VDD/2
+bias     ``cells/bias.spice``     constant-gm reference, the CSA's gate lines, start-up, shutdown
+pasa     ``cells/pasa.spice``     the five cells and the ports below
+======== ======================== ==================================================================
+
+Positive charge moves csa_out down, sha_out up and V(OUTP) - V(OUTN) up.
+Negative charge does the opposite at the same settings, and there is no
+polarity pin. Each capacitor is a number of 10 um x 10 um cap_mim_m3_1
+units, and Rsh1, R2 and Rf2 are strings of res_high_po segments 0.35 um
+wide (Rsh1 7 segments of 10 um, Rf2 21 of 10 um, R2 2 of 9.05 um), so the
+ratios that set the gain and the two time constants are ratios of drawn
+units.
 
 Ports
 -----
@@ -27,241 +45,429 @@ Ports
 Port      Direction Description
 ========= ========= =====================================================
 IN        input     detector pad, charge of either sign
-OUT       output    cascode node, to Cpz and Mpz of the pole-zero network
-BIASDECAY input     gate of Mf, 0 V to VDD
-VBP       bias      gate of the pfet current source
-VCASP     bias      gate of the pfet cascode
-VCASN     bias      gate of the nfet cascode
-VDD       supply    1.8 V, also the bodies of the pfets
-VSS       supply    ground and the one substrate net, bodies of the nfets
+BIASDECAY input     gate of Mf and Mpz, 0 V to VDD
+SHDN      input     high puts the block in shutdown
+OUTP      output    differential output, common mode VDD/2
+OUTN      output    differential output, common mode VDD/2
+VDD       supply    1.8 V
+VSS       supply    ground, the substrate and every p+ guard ring
 ========= ========= =====================================================
 
-Devices
--------
+csa_out, va, sha_out and ref_a are nets of the top cell, so benches probe
+them as ``v(xdut.csa_out)`` and so on.
 
-Every MOSFET is written as one finger width W, its length L and the finger
-count m, and the layout draws it as one multi-finger strip.
+Signal levels
+=============
 
-====== ===================== ===== ===== ==== ===========================================================
+The input device sets the DC level of IN, csa_out, va and sha_out, because
+Mf, Mpz and Rsh1 carry no DC current and stage A's input device runs at the
+CSA's current density. The table gives each node at rest and its largest
+excursion after a +60 fC and a -60 fC pulse at 1 MOhm, from
+``tclsh benches/study/swing.tcl``.
+
+============== ========= ============== ============== ==============
+Node           Corner    Rest           +60 fC         -60 fC
+============== ========= ============== ============== ==============
+IN             tt        0.506 V        +3.9 mV        -3.9 mV
+csa_out        tt        0.506 V        -122.5 mV      +135.9 mV
+va             tt        0.506 V        -20.5 mV       +18.8 mV
+sha_out        tt        0.506 V        +141.4 mV      -144.1 mV
+ref_a          tt        0.506 V        under 0.5 mV   under 0.5 mV
+stage B inputs tt        0.538 V        +68.3 mV       -68.1 mV
+OUTP           tt        0.898 V        +370.5 mV      -366.9 mV
+OUTN           tt        0.897 V        -369.2 mV      +369.0 mV
+IN             ss 85 C   0.504 V        +3.9 mV        -3.9 mV
+csa_out        ss 85 C   0.504 V        -122.7 mV      +134.4 mV
+sha_out        ss 85 C   0.504 V        +138.0 mV      -144.1 mV
+OUTP           ss 85 C   0.898 V        +371.3 mV      -369.6 mV
+IN             ff -40 C  0.518 V        +3.9 mV        -4.0 mV
+csa_out        ff -40 C  0.518 V        -120.1 mV      +137.3 mV
+sha_out        ff -40 C  0.518 V        +141.7 mV      -142.6 mV
+OUTP           ff -40 C  0.900 V        +366.4 mV      -361.3 mV
+============== ========= ============== ============== ==============
+
+csa_out does not reach the 146 mV of 60 fC over Cf, because it rises in
+about 20 ns while Mf already discharges Cf and va moves by up to 22 mV
+before stage A takes the charge. The stage B inputs are the summing nodes of
+R2 and Rf2, whose common mode moves with the signal.
+
+``tclsh checks/pasa_levels.tcl`` holds every device of the signal path to
+Vds - Vdsat of at least 50 mV over a transient with a +60 fC and a -60 fC
+pulse at 1 MOhm, at tt, ss 85 C and ff -40 C, and every device of the bias
+cell at the same corners and at the crossings ss -40 C (1.8 V) and ff 85 C
+(1.62 V). Its last run on this schematic passed:
+
+============================================ ========================= ============
+Item                                         Least                     Where
+============================================ ========================= ============
+signal path, three locked corners            81.7 mV                   stage A input device, ss 85 C, -60 fC
+signal path, crossings (printed, not judged) 45.4 mV                   CSA cascode, ff 85 C 1.62 V
+bias cell, five corners                      123.6 mV                  VCASP sink, ff 85 C 1.62 V
+stage A follower current, ff -40 C           12.5 uA (at least 5 uA)   after the -60 fC pulse
+ref_a from an ideal source against replica   0.026% (at most 1%)       -10 fC, ss 85 C
+============================================ ========================= ============
+
+Charge-sensitive amplifier
+==========================
+
+A single nfet_01v8_lvt input device in common source drives an nfet cascode,
+and a cascoded pfet current source is its load. The output is the cascode
+node itself, so the loop has one dominant pole, set by Cf, Cpz and the
+wiring on csa_out. Mf, an nfet_01v8 in its linear region between csa_out
+and IN, discharges Cf with the time constant Rf Cf. The user sets Rf
+through BIASDECAY.
+
+====== ===================== ===== ===== ==== =====================================================================
 Device Model                 W um  L um  m    Reason
-====== ===================== ===== ===== ==== ===========================================================
+====== ===================== ===== ===== ==== =====================================================================
 XMin   nfet_01v8_lvt         10    0.5   80   800 um at 400 uA against 12 pF. The input-device study below picks the model.
-XMcn   nfet_01v8             10    0.5   40   Vdsat of 57 mV to 88 mV, so it keeps headroom with OUT 143 mV below rest.
-XMcp   pfet_01v8             10    0.15  16   The 0.15 um bin has a threshold near 0.8 V against 1.05 V to 1.1 V at 0.25 um and
-                                              above, which keeps VCASP 0.20 V to 0.24 V above ground with 0.7 V across XMp.
-XMp    pfet_01v8             10    4     20   Long and at Vdsat 0.36 V to 0.45 V, so gm is 1.6 mS against 8.6 mS of the
-                                              input device. It adds 165 e- at tt and 198 e- at ss 85 C (budget 200 e-).
-XCf    cap_mim_m3_1          10    10    2    412.09 fF at typical passives, 60 fC gives 146 mV.
-XMf    nfet_01v8             0.42  8     1    0.3 MOhm to 2.3 MOhm within the BIASDECAY range, 96 kOhm to 199 kOhm at VDD.
-====== ===================== ===== ===== ==== ===========================================================
+XMcn   nfet_01v8_lvt         10    1.5   60   The long cascode multiplies the short input device's output resistance.
+XMcp   pfet_01v8_lvt         10    1     16   Its lower threshold leaves the sink of its gate line room at every corner.
+XMp    pfet_01v8_lvt         10    4     20   Long and at Vdsat 0.35 V to 0.52 V for a low gm. Its gate VBP sits near 0.7 V to 0.86 V.
+XCf    cap_mim_m3_1          10    10    2    412.09 fF at typical passives, 60 fC gives 145.6 mV.
+XMf    nfet_01v8             0.42  8     1    0.3 MOhm to 2.3 MOhm within the BIASDECAY range, 94 kOhm to 202 kOhm at VDD.
+====== ===================== ===== ===== ==== =====================================================================
 
-The short pfet cascode has an intrinsic gain of only 5 to 11, and the input
-device has an output resistance of about 4 kOhm at its Vds of 0.17 V. The
-open-loop gain, estimated from the operating point as gm of the input device
-times the two cascoded resistances in parallel, is 2100 at tt, 1780 at
-ss 85 C and 2350 at ff -40 C. Against a feedback factor of 0.029 this costs
-about 2% of charge gain.
+Every multi-finger device carries ``mult`` equal to ``m``, so that the kit's
+mismatch model draws the spread of the whole device and not of one finger.
 
-Bias used by the benches
-------------------------
+The pfet load and its cascode are lvt devices. A pfet_01v8 load of the same
+size needs a Vsg of about 1.5 V, which put VBP at 0.14 V at ff 85 C and
+1.62 V and left its bias sink no room, and the 0.15 um pfet_01v8 cascode
+left VCASP at 33 mV at ss -40 C. With lvt devices VBP sits at 0.71 V to
+0.86 V at the three corners (VDD less XMp's Vsg in the study below), and
+``tclsh checks/pasa_levels.tcl`` finds at least 123 mV of headroom on every
+device of the bias cell.
 
-Until the bias cell exists, the benches (``benches/csa_fixture.inc``) bias the
-CSA with replicas of XMp, XMcp and XMcn, each at 400 uA from an ideal source
-and decoupled by 1 uF so that their own noise stays off the pins.
-
-- VBP comes from a diode-connected copy of XMp, 0.24 V to 0.31 V over the
-  corners. A bias cell that sinks this current needs its nfet to work with
-  about 0.24 V across it at ff -40 C.
-- VCASP comes from a diode-connected copy of XMcp whose source is held 0.7 V
-  below VDD, which sets Vds of XMp to 0.65 V to 0.68 V.
-- VCASN comes from a diode-connected copy of XMcn whose source is held at
-  0.17 V, which sets the drain of the input device at 0.167 V at rest.
-  This value shares the headroom between XMin and XMcn at ss 85 C, where the
-  two are tightest.
+The CSA draws 379 uA at tt, 463 uA at ss 85 C and 290 uA at ff -40 C, the
+current of the constant-gm reference times the ratio of XMp to its replica
+(``tclsh benches/study/run.tcl``).
 
 Input device
-============
+------------
 
 We simulated the CSA with the input device as nfet_01v8 and as nfet_01v8_lvt
-at the same size and current, with 12 pF on IN, the pole-zero load on OUT and
-the bench bias above. Mf is searched to 1 MOhm at each corner. The ENC is that
-of the CSA alone behind an ideal CR-RC with tau = 120 ns. The output noise
-density of OUT is weighted by the CR-RC magnitude squared and integrated, and
-the result is divided by the peak that the same CR-RC gives for one electron
-on IN, taken from a transient with 1 fC. The Mf decay of 412 ns lowers that
-peak by 18% against Q / (e Cf), and it does so for both devices alike.
+at the same size, with 12 pF on IN, the pole-zero load on csa_out and the
+bias cell, using ``tclsh benches/study/run.tcl``. Mf is searched to 1 MOhm
+at each corner. The ENC is that of the CSA and the bias cell behind an ideal
+CR-RC with tau = 120 ns. The output noise density is weighted by the CR-RC
+magnitude squared and integrated, and the result is divided by the peak
+that the same CR-RC gives for one electron on IN, taken from a transient
+with 1 fC.
 
 ========================== ============== ============== ============== ==============
 Quantity                   ss 85 C        ss 85 C        ff -40 C       ff -40 C
                            nfet_01v8      nfet_01v8_lvt  nfet_01v8      nfet_01v8_lvt
 ========================== ============== ============== ============== ==============
-DC level of IN             0.597 V        0.496 V        0.648 V        0.530 V
-Drain current              396.7 uA       396.8 uA       397.0 uA       397.1 uA
-gm                         7.20 mS        7.56 mS        9.68 mS        10.09 mS
-gm/Id                      18.2 /V        19.1 /V        24.4 /V        25.4 /V
-Vdsat                      72.7 mV        73.8 mV        47.1 mV        48.7 mV
-Gate capacitance           1.83 pF        1.77 pF        1.93 pF        1.85 pF
-XMin, OUT -143 / +143 mV   93.4 / 97.4    90.2 / 95.3    119.1 / 123.1  116.1 / 121.0
-XMcn, OUT -143 / +143 mV   199.7 / 483.8  99.5 / 383.2   280.0 / 564.0  163.4 / 446.8
-XMcp, OUT -143 / +143 mV   520.9 / 256.9  614.3 / 350.2  535.8 / 296.2  634.3 / 394.7
-XMp, OUT -143 / +143 mV    229.5 / 205.9  237.6 / 214.4  294.1 / 249.2  312.4 / 267.7
-ENC, CSA alone             805 e-         622 e-         641 e-         432 e-
-Share of the input         734 e-         530 e-         593 e-         357 e-
-Its 1/f part               477 e-         28 e-          460 e-         23 e-
-Share of XMp               205 e-         198 e-         139 e-         134 e-
-Share of Mf                256 e-         256 e-         200 e-         200 e-
-Share of the nfet XMcn     36 e-          43 e-          25 e-          30 e-
+DC level of IN             0.605 V        0.504 V        0.635 V        0.518 V
+Drain current              462.9 uA       463.0 uA       289.7 uA       289.7 uA
+gm                         8.29 mS        8.70 mS        7.29 mS        7.61 mS
+ENC, CSA and bias          787 e-         603 e-         679 e-         482 e-
+Share of the input         712 e-         502 e-         619 e-         394 e-
+Its 1/f part               474 e-         28 e-          463 e-         22 e-
+Share of XMp               175 e-         168 e-         153 e-         148 e-
+Share of Mf                256 e-         256 e-         201 e-         200 e-
+Share of the bias cell     124 e-         132 e-         118 e-         119 e-
 ========================== ============== ============== ============== ==============
-
-The XM rows give Vds - Vdsat in mV with OUT 143 mV below and above rest.
-Both devices use the same bench bias, which is set for the nfet_01v8_lvt.
 
 The integral is the same to 0.1 e- over 10 Hz to 1 GHz, 1 Hz to 10 GHz and
 0.01 Hz to 1 THz at every corner, so the band is wide enough. At tt the two
-devices give 723 e- and 534 e-.
+devices give 735 e- and 549 e-.
 
 We chose nfet_01v8_lvt. Its 1/f noise adds 28 e- where that of nfet_01v8
-adds 477 e- at ss 85 C, and its gm is 4% to 5% higher. The CSA alone falls
-from 805 e- to 622 e- at ss 85 C, and the input device alone from 734 e- to
-530 e-, close to its budget of 520 e-. The cost is a DC level about 0.1 V
-lower, which leaves less room below OUT for the nfet cascode. With the drain
-of the input device at 0.17 V and XMcn at 40 fingers, both devices keep at
-least 90 mV at every corner.
+adds 474 e- at ss 85 C, and its gm is 4% to 5% higher. The cost is a DC
+level about 0.1 V lower, which leaves less room below csa_out for the
+cascode.
 
 ``tests/csa_study.test`` runs the study and compares the share of Mf at tt
-with a hand calculation, 4kT/Rf entering at IN behind an ideal CSA and the
-CR-RC, within 15%, and the shaped peak per electron within 5%. The hand
-calculation gives 247 e- and 0.1199 uV against 231.6 e- and 0.1172 uV from
-the study.
+with 4kT/Rf entering at IN behind an ideal CSA and the CR-RC, the shaped
+peak per electron with Q / (e Cf), and the share of XMp with its drain
+noise referred to the input through the input device's gm, each against a
+hand calculation. It also replaces the bias cell by noiseless sources at
+its own operating point and holds the ENC that the CSA loses, in power,
+within 10% of the bias cell's share.
 
-The study deck is ``benches/study/csa_study.sp``. ``benches/study/run.tcl``
-joins it with the kit models of each corner and the cell with either input
-device, runs the decks under ``build/study/``, runs the level check on the
-same cells and prints the numbers above::
-
-    tclsh benches/study/run.tcl
-
-Signal levels
-=============
-
-``checks/csa_levels.tcl`` runs the schematic at tt, ss 85 C and ff -40 C. It
-holds OUT at rest and 143 mV above and below rest with a DC current into IN
-through Mf, swept from zero with BIASDECAY at VDD, and reads Vds and Vdsat of
-every signal-path device where OUT crosses each level. It exits non-zero when
-the least is below 50 mV or when any value cannot be read::
-
-    tclsh checks/csa_levels.tcl
-
-======== ============ ============ ============ ============
-Corner   XMin         XMcn         XMcp         XMp
-======== ============ ============ ============ ============
-tt       102.3 mV     125.5 mV     369.7 mV     240.7 mV
-ss 85 C  90.2 mV      99.5 mV      350.2 mV     214.4 mV
-ff -40 C 116.1 mV     163.4 mV     394.7 mV     267.7 mV
-======== ============ ============ ============ ============
-
-Each entry is the least Vds - Vdsat of the device over the three levels. The
-nfet devices are tightest with OUT below rest (positive charge), and the
-pfets with OUT above it. The least of all is 90.2 mV, at XMin at ss 85 C.
-
-CSA bench
+Bias cell
 =========
 
-``benches/csa.sp`` instantiates the CSA with 12 pF from IN to VSS and the
-pole-zero load on OUT (Cpz of 8 units to va and Mpz as 4 copies of Mf with
-its gate on BIASDECAY). va is held at the DC level of IN by an ideal source
-that follows IN through a 1 G, 1 F low pass. The bench first reads Mf with
-BIASDECAY at VDD, then searches BIASDECAY for rf_target with
-``benches/rf_search.inc``, which later benches include as well. The search
-bisects BIASDECAY between 0 V and VDD for at most 40 steps, reads the
-resistance between OUT and IN from a .tf against the current source into IN,
-and fails the run when it ends more than 0.1% from rf_target.
+A constant-gm reference (MN2 four copies of MN1 over a res_high_po Rb of
+17 um) sets 4.7 uA at tt, about 20% more at ss 85 C and 20% less at ff -40 C,
+so the transconductance of every stage stays near its tt value. Its two
+gate lines VPB (pfet_01v8 W 8 L 4) and VNB (nfet_01v8 W 4 L 4) feed the
+current sources of stage B. The cell makes three more lines for the CSA and
+stage A, and one for the followers.
 
-- ``gain_err_pct`` comes from one pulse of +10 fC and one of -10 fC. Each
-  step is v + (1/tau) times the integral of v since the pulse, read 100 ns
-  after it, with tau from samples at 100 ns and 200 ns. After the rise this
-  is the DC transresistance times the decay rate, which is Q / Cf when the
-  rise is short against Rf Cf. It is compared with Q / Cf, where Cf is a
-  separate pair of kit units measured in the AC run of the same simulation.
-  The bench prints the error of each sign and, as the figure, the one
-  farther from 0, so a miss of either sign shows.
+- VBP comes from one finger of XMp, diode-connected, at 1:20 of XMp's
+  current. Four nfet_01v8 of 0.42 um x 15 um in series, gates at VDD, and
+  a pfet MOS capacitor of 1,000 um2 to VDD filter it. A plain resistor and
+  capacitor bound the filter's own noise, and the filter is outside the
+  reference's loop.
+- VCASP is the drain level that XMp needs. A wide 0.35 um lvt pfet follows
+  the unfiltered VBP node, so its source sits at VBP plus nearly one
+  threshold, which holds XMp 0.12 V to 0.19 V above its Vdsat (the study's
+  level table). A replica of
+  XMcp at its density, hung from that source, gives VCASP, and a 30 um
+  nfet filter with a pfet MOS capacitor takes out the noise of its sink.
+- VCASN comes from a nfet_01v8 diode of low density under a replica of the
+  lvt cascode. The threshold difference of the two device types holds the
+  input device's drain near 0.17 V at every corner, filtered by
+  two pfets and an nfet MOS capacitor, then buffered by an lvt follower of
+  20 uA into a 36 kOhm res_high_po load. A capacitor on VCASN itself would
+  let csa_out pull the cascode gate through its overlap capacitance, and
+  the follower's low impedance keeps the gain.
+- VNF is a wide nfet diode at the reference current, the gate of the
+  followers' sinks and of the VCASP sink, which need a low Vdsat.
+
+The bias cell's share of the CSA's ENC is 132 e- at ss 85 C (the study
+above), against the 150 e- that the design review allows it.
+
+Shutdown
+--------
+
+SHDN high turns the reference off (VPB to VDD, VNB and VNF to VSS) and
+disables the start-up. Switches on the device side of the filters take the
+XMp and XMcp gates to VDD and the XMcn gate to VSS, since a filtered gate
+would hold its level for milliseconds. A switch across each filter resistor
+is closed in shutdown and until a capacitor, reset by SHDN and charged from
+the reference through two long pfets, crosses an inverter's threshold,
+sized for about 20 us after SHDN falls. No pseudo-resistor is used. Stage B pulls OUTP and OUTN to VSS and opens its
+VDD/2 divider in shutdown. The wake bench, which will measure all this and
+hold csa_out near its level in shutdown, is not built yet.
+
+Stages after the CSA
+====================
+
+Pole-zero network
+-----------------
+
+Mpz is four copies of Mf between csa_out and va, with its gate on
+BIASDECAY, and Cpz is four times Cf. va rests at the level of IN, so Mpz
+sees the gate and drain-source voltages of Mf, and Mpz Cpz equals Rf Cf at
+every BIASDECAY setting. The network hands stage A a charge of 4 Q.
+
+Stage A and its replica
+-----------------------
+
+Stage A is a cascoded common-source amplifier at the CSA's current density
+and a tenth of its size (80 um of nfet_01v8_lvt at 38 uA at tt), so va
+rests at the CSA's input level. It has no pfet cascode, because its output
+ob sits near 1 V, one follower threshold above sha_out, and XMp alone needs
+0.5 V below VDD. An nfet_01v8_lvt follower of 120 um x 0.15 um, sunk by
+nine fingers on VNF, drives sha_out, Rsh1 and Csh1 back to va, and stage
+B's R2. A MOS capacitor on ob sets the loop's dominant pole, and the
+replica, whose input sees Csh1 alone, has twice as much.
+
+The replica is a copy of stage A with no input signal. Its input is held
+only by its own Rsh1 and Csh1, so ref_a has the DC level and the output
+impedance of sha_out, and stage B's two arms see the same source.
+
+Stage B
+-------
+
+A fully differential two-stage amplifier with a pfet_01v8_lvt input pair
+(W 5 um, L 0.75 um, 56 fingers each side), degenerated nfet loads,
+common-source output stages with Miller compensation through a res_high_po
+segment, and a common-mode loop that compares the outputs, sensed by two
+res_high_po strings, with a VDD/2 divider of res_xhigh_po and trims one of
+the four units of the tail. sha_out feeds the summing node that OUTN closes,
+through R2, and ref_a the one that OUTP closes, so a rising sha_out makes
+V(OUTP) - V(OUTN) rise. The sense strings are res_high_po because ngspice
+can settle a res_xhigh_po sense node at a false operating point of hundreds
+of volts.
+
+Peaking time
+------------
+
+The CSA's rise, stage A's loop and stage B's bandwidth each delay the peak.
+Rsh1 Csh1 and Rf2 Cf2 are therefore 94.6 ns at tt by the kit's cards, and
+the pulse peaks at 119 ns to 125 ns at the three corners. R2 is shorter than two of Rf2's segments, so that the gain lost to
+the extra poles and to the loop gain of stage B is won back.
+
+Benches
+=======
+
+Every bench instantiates the PASA with 12 pF from IN to VSS, 2 pF on each
+output and VDD from {vdd}. BIASDECAY is set by Mf resistance:
+``benches/rf_search.inc`` searches it at the bench's own corner and sample
+until the .tf from the current into IN to V(csa_out, IN) reads rf_target
+within 0.1%. It steps down from VDD by 0.25 V until the resistance passes
+rf_target, never starting where Mf is off and the loop has no DC path, then
+runs regula falsi on ln R with the Illinois step. The search runs at
+reltol 1e-4, because below 1 MOhm Mf is near its threshold, where the 0.5 mV
+that the default reltol allows on IN moves its resistance by more than 1%.
+``tests/rf_search.test`` runs it on a stand-in whose ln R bends over the
+whole range and holds every target to 0.1%, and a copy that stops at 1%
+fails.
+
+Pulse bench
+-----------
+
+``benches/pulse.sp`` searches BIASDECAY, prints ``biasdecay_v``, then runs
+the train +10, -10, +30, -30, +60 and -60 fC (1 ns current pulses into IN,
+spaced by the larger of 3 us and 8 Rf Cf) with a maximum step of 4 ns.
+
+- ``gain_mv_fc`` is the peak of V(OUTP, OUTN) past its baseline at the start
+  of the pulse, over the charge, at +10 fC and at -10 fC. The figure is the
+  sign farther from the window's centre of 12.5 mV/fC, and each sign is
+  printed as well.
+- ``tpeak_ns`` is the time from the pulse's centre to the first zero
+  crossing of the derivative after the half-peak crossing of the leading
+  edge, at +10 fC and -10 fC, the one farther from 120 ns.
+- ``lin_err_pct`` is the largest magnitude of the gain at 30 fC and 60 fC
+  against the 10 fC gain of the same sign.
+- ``undershoot_pct`` is the deepest excursion past the baseline after the
+  peak, against that pulse's peak, the worst of the six pulses, and 0 when
+  the response never crosses its baseline.
+- ``idd_ma`` is the mean current from VDD over the train.
+
+Decay bench
+-----------
+
+``benches/decay.sp`` is DC only. It prints ``rf_top_kohm``, the .tf
+resistance between csa_out and IN with BIASDECAY at VDD, and ``span_mv``,
+the BIASDECAY found for 300 kOhm less the one found for 2.3 MOhm.
+
+Stand-ins
+---------
+
+``tests/pulse_bench.test`` and ``tests/decay_bench.test`` run the two
+control scripts on 19 ideal stand-ins in ``tests/cases/`` and compare every
+printed figure with an analytic hand calculation within 2%. The stand-ins
+are an ideal CR-RC with equal time constants, the same with an output
+nonlinearity that gives unequal gain errors at +60 fC and -60 fC in both
+orders, one with its pole-zero resistor 50% high (5.16% undershoot and
+111.05 ns at 1 MOhm by hand), and one just past each limit of each row for
+one sign. Patched copies of the measure lines (max for min, a flipped sign,
+the wrong edge, the nearer value for the farther, a baseline from the wrong
+place) each fail the comparison. One of them is kept as a listed miss in
+``tests/misses``: the ideal stand-in leaves +3e-5% past its baseline at the
+4 ns step, so an undershoot measure without its clamp at 0 passes there. It
+fails on the stand-in with its pole-zero resistor 50% low.
+
+CSA bench
+---------
+
+``benches/csa.sp`` holds the CSA's own rows, with the pole-zero load on
+csa_out (va held at the DC level of IN by an ideal source) and the bias cell.
+
+- ``gain_err_pct`` comes from one pulse of +10 fC and one of -10 fC, each in
+  a transient of its own. In these transients BIASDECAY is 0 V, which turns
+  Mf and Mpz off, and ideal resistors of rf_target from OUT to IN and of
+  rf_target / 4 from OUT to va take their place. Each step is v + (1/tau)
+  times the integral of v since the pulse, read 100 ns after it, with tau
+  from samples at 100 ns and 200 ns. This is the charge that the loop has
+  moved onto Cf and through the resistor, over Cf. It is compared with
+  Q / Cf, where Cf is a separate pair of kit units measured in the AC run of
+  the same simulation. The bench prints the error of each sign and, as the
+  figure, the one farther from 0.
 - ``peak_db`` is the largest excess of OUT over Rf parallel Cf in an AC run
-  from 1 Hz to 1 GHz, with 12 pF on IN and the current source into IN. Rf is
-  the response at 1 Hz and Cf the reference pair, and the excess is taken
-  relative to 1 Hz, so it is 0 at the lowest frequency and never negative.
-  We use the kit's Cf rather than the response at high frequency, so that
-  wiring capacitance from OUT to IN lowers the response and cannot hide a
-  peak.
+  from 1 Hz to 1 GHz, relative to 1 Hz.
 - ``rf_top_kohm`` is Mf with BIASDECAY at VDD.
 
-``tests/csa_bench.test`` runs this control script on six ideal stand-ins in
-``tests/cases/`` (an ideal integrator with a second pole, ideal Cf, an Rf set
-by BIASDECAY and an output gain that differs for the two signs) and compares
-every printed figure with a hand calculation of the loop within 2%. One of
-them rises in 10 ns against 412 ns of decay, where the hand calculation of
-the step is the DC transresistance times the slow pole's rate. It also
-runs patched copies of the measure lines and a target that Mf cannot reach,
-and each of those fails.
+We measure the gain with ideal resistors in place of Mf and Mpz because the
+pole-zero network cancels whatever Mf does. Mpz is four copies of Mf at the
+same gate and drain-source voltages, so the network passes on the charge
+that the loop moves through the feedback. Mf itself does not decay as one
+exponential. Its gate-channel charge of 21 fF to 25 fF is spread along the
+8 um channel, and the kit's model gives it as a negative capacitance across
+Cf of 3.6 fF or 5.6 fF at 300 kOhm and 1.6 fF or 5.1 fF at 2.3 MOhm,
+depending on which end it takes as the source. The earlier bench read the
+step from the decay of Mf and counted this charge as gain, and at 300 kOhm
+the resistance of Mf also changes with the signal, because OUT is its
+source for positive charge. On the earlier CSA at tt that bench read -1.76%
+and +0.43% at 300 kOhm. With the ideal resistors the two signs differ by at
+most 0.16 points at every corner and setting. The positive pulse has the
+larger error, because the open-loop gain falls with OUT below rest.
+
+The figure depends on rf_target, because the loop leaves less charge on IN
+when OUT decays faster. ``tests/csa_bench.test`` holds the figure at tt on
+the schematic within 0.3 points of two second methods: the charge into va
+with Mf and Mpz in place at 300 kOhm, and the step read 1 us after the
+pulse with BIASDECAY at 0.6 V and 1 G across Mf at 2.3 MOhm. It also runs
+the control script on seven ideal stand-ins, one of which carries a channel
+charge like that of Mf, and patched copies of the measure lines, among them
+the step read with that channel charge left on, each of which fails.
 
 Layout
 ======
 
-``layout/csa.tcl`` draws the cell with ratcsa into ``build/gds/csa.gds``.
+``layout/csa.tcl`` draws the CSA with ratcsa into ``build/gds/csa.gds``.
 Each MOSFET is one multi-finger strip with a dummy finger at each end (Mf
 has none), one strip a row: the input device in its own p+ guard ring at
 the bottom, then XMcn, Mf, XMcp and XMp, each pfet in its own n-well with an
 n+ tap to VDD. Cf is a 4 x 3 array of 10 um units, the two Cf units in its
 middle row and ten dummies tied to VSS around them. Every terminal leaves its
-strip sideways in met2 to a vertical met3 spine of its net, in a channel on
-the west side (OUT, X, Y, VCASN, VCASP, VBP, IN, VSS from the devices out)
-and one on the east side (VSS, VDD, BIASDECAY). Each port is labelled on the
-top end of its spine.
-
-IN and OUT have no spines side by side, because every femtofarad between
-them adds to Cf. The MIM units are contacted to met4 by one row along one
-edge, since Magic's extraction counts met4 over met3 as coupling even where
-the MIM lies between them. A unit whose plate was all met4 gave 12 fF of
-such coupling, and the first layout had 32 fF between IN and OUT, 7.8% of
-Cf. Now the extracted netlist has 5.2 fF between IN and OUT (1.3% of Cf),
-and 640 fF of wiring capacitance in all.
+strip sideways in met2 to a vertical met3 spine of its net. IN and OUT have
+no spines side by side, and the MIM units are contacted to met4 by one row
+along one edge, because Magic's extraction counts met4 over met3 as
+coupling even where the MIM lies between them.
 
 ============================ ===================================
-Figure                       Value
+Figure (signoff run)         Value
 ============================ ===================================
-Area (bounding box)          10,343 um2
-Wiring capacitance           640 fF
-Between IN and OUT           5.2 fF
+Area (bounding box)          11,320 um2
+Wiring capacitance           751 fF
+Between IN and OUT           5.24 fF (1.3% of Cf)
 ============================ ===================================
+
+The other cells have no layout yet.
 
 Results
 =======
 
-Each figure comes from ``signoff run signoff/pasa.toml``, which simulates the
-netlist that Magic extracts from the layout, at typical passives. The
-schematic figures come from ``signoff sim signoff/pasa.toml csa --schematic
---corner CORNER --at rf_target=300e3,2.3e6``.
+Every figure below comes from ``signoff run signoff/pasa.toml``. The rows of
+the PASA run on its schematic (the items ROW/schematic). The CSA's own rows
+run on the netlist that Magic extracts from the CSA's layout, biased by the
+bias cell's schematic. Passives are typical. BIASDECAY is searched for each
+run.
 
-=================== ========== ========== ============ ============ ============ =================
-Figure              rf_target  Netlist    tt           ss 85 C      ff -40 C     Row and limit
-=================== ========== ========== ============ ============ ============ =================
-gain_err_pct        300 kOhm   extracted  -2.63 %      -2.52 %      -3.12 %      csa_gain, -5 to 5
-gain_err_pct        2.3 MOhm   extracted  -3.23 %      -3.67 %      -2.87 %      csa_gain, -5 to 5
-gain_err_pct        300 kOhm   schematic  -1.76 %      -1.72 %      -2.19 %
-gain_err_pct        2.3 MOhm   schematic  -1.98 %      -2.43 %      -1.62 %
-peak_db             1 MOhm     extracted  0 dB         0 dB         0 dB         csa_peaking, 1
-rf_top_kohm                    extracted  143.5 kOhm   199.4 kOhm   96.1 kOhm    csa_rf_top, 300
-biasdecay_v         300 kOhm   extracted  1.4616 V     1.5627 V     1.4084 V
-biasdecay_v         1 MOhm     extracted  1.2520 V     1.2626 V     1.2694 V
-biasdecay_v         2.3 MOhm   extracted  1.1825 V     1.1740 V     1.2166 V
-=================== ========== ========== ============ ============ ============ =================
+=================== ========== ============ ============ ============ ===================
+Figure              rf_target  tt           ss 85 C      ff -40 C     Row and limit
+=================== ========== ============ ============ ============ ===================
+gain_mv_fc          300 kOhm   12.37        12.45        12.20        gain, 10 to 15
+gain_mv_fc          2.3 MOhm   12.27        12.32        12.12        gain, 10 to 15
+tpeak_ns            300 kOhm   121.2        119.6        124.8        peaking, 102 to 138
+tpeak_ns            2.3 MOhm   120.8        119.1        124.2        peaking, 102 to 138
+lin_err_pct         300 kOhm   0.16         0.11         0.31         linearity, 5
+lin_err_pct         2.3 MOhm   0.13         0.24         0.19         linearity, 5
+undershoot_pct      300 kOhm   0.0003       0.0004       0.0003       undershoot, 3
+undershoot_pct      2.3 MOhm   0            0.00004      0            undershoot, 3
+idd_ma              both       0.712        0.869        0.547        supply, 1
+rf_top_kohm                    143.0        202.0        93.9         rf_top, 300
+span_mv                        279.5        388.9        191.9        rf_span, 100
+biasdecay_v         300 kOhm   1.4594       1.5722       1.3944
+biasdecay_v         2.3 MOhm   1.1799       1.1833       1.2025
+gain_err_pct        300 kOhm   -1.01        -1.15        -1.04        csa_gain, -5 to 5
+gain_err_pct        2.3 MOhm   -3.06        -3.44        -2.94        csa_gain, -5 to 5
+peak_db             1 MOhm     0            0            0            csa_peaking, 1
+rf_top_kohm (CSA)              143.0        202.0        93.9         csa_rf_top, 300
+=================== ========== ============ ============ ============ ===================
 
-The positive pulse has the larger error at every point. The layout moves the
-gain by about 1.3 points against the schematic, the share of the wiring
-between IN and OUT, and the open-loop gain of about 2000 costs the rest.
+Over 30 mismatch samples at tt and 1 MOhm the gain lies between 12.07 and
+12.50 mV/fC, the peaking time between 118.8 ns and 123.6 ns, the linearity
+error under 0.51%, the undershoot under 0.59%, the supply between 0.667 mA
+and 0.760 mA, rf_top between 141.4 kOhm and 144.6 kOhm and the span between
+279.3 mV and 279.8 mV.
 
-The first version of the bench extrapolated the Mf decay alone back to the
-pulse. On the schematic at tt that read 9.4% at 300 kOhm and -0.8% at
-2.3 MOhm, because the closed-loop rise of about 10 ns is not short against
-the 122 ns decay at 300 kOhm. The step now counts the charge that has left
-through Mf as well, and the two settings agree within 0.8 points at every
-corner.
+The planted faults are each caught: Cf of four units gives 6.31 mV/fC on the
+gain row and -51.6% on csa_gain, and the pole-zero network without Mpz
+gives 20.6% to 37.4% of undershoot.
+
+ENC, loop stability, area, shutdown current and wake-up are not measured
+yet: their benches and the PASA's layout are not built, and they stand in
+signoff/pending.
+
+Run time
+--------
+
+One pulse run at 1 MOhm at tt on the PASA schematic, as signoff writes it,
+takes 15.4 s to 15.9 s of CPU (ngspice on ``run.sp`` of a sample of
+``signoff sim signoff/pasa.toml pulse --corner tt``). About half is the
+BIASDECAY search and half the transient, and both are dominated by the
+evaluation of the MOSFET models. The schematic has 90 MOSFET instances with
+``m``, and an extracted netlist has one instance a finger, about 550 in all,
+as the CSA's extraction (185 for its 177 fingers and their dummies) shows.
+We therefore expect 80 s to 95 s for a pulse run on the extracted PASA,
+four to five times the budget of 20 CPU s. Merging the parallel fingers of
+the extracted netlist into instances with ``m`` and ``mult``, as the
+schematic has them, would bring it back near the schematic's time.

@@ -8,7 +8,6 @@ namespace eval pasa_levels_test {
     variable script [file join $root checks pasa_levels.tcl]
     variable cases [file join $root tests cases]
     variable folder [file join $root build test pasa_levels]
-    variable standin [file join $cases pasa_levels_shaper_b.spice]
     variable runs {}  ;# name -> result, each simulation once a file
 }
 
@@ -72,26 +71,16 @@ gain ideal minus 12.29
 
 # PROJECT COPIES
 # A copy of the project's cells and benches in build/test/pasa_levels/NAME.
-# Until the project has a stage B of its own, the copy takes the stand-in.
 proc pasa_levels_test::copy {name} {
     variable root
     variable folder
-    variable standin
     set copy [file join $folder $name]
     file delete -force $copy
     file mkdir $copy
     foreach part {cells benches} {
         file copy [file join $root $part] $copy
     }
-    if {![file exists [file join $copy cells shaper_b.spice]]} {
-        file copy $standin [file join $copy cells shaper_b.spice]
-    }
     return $copy
-}
-
-proc pasa_levels_test::own_stage_b {} {
-    variable root
-    return [file exists [file join $root cells shaper_b.spice]]
 }
 
 # Replaces every match of pattern in a file; fails on none
@@ -107,7 +96,7 @@ proc pasa_levels_test::edit {path pattern replacement} {
 
 # Multiplier m of a device line of a cell, with its W and L
 proc pasa_levels_test::fingers {path device} {
-    if {![regexp -nocase -line "^$device\\s.*\\sW=(\\S+)\\s+L=(\\S+)\\s+m=(\\d+)\\s*\$" [csa_levels::read_file $path] -> w l m]} {
+    if {![regexp -nocase -line "^$device\\s.*\\sW=(\\S+)\\s+L=(\\S+)\\s+m=(\\d+)(?:\\s+mult=\\d+)?\\s*\$" [csa_levels::read_file $path] -> w l m]} {
         error "no $device with W, L and m in $path"
     }
     return [list $w $l $m]
@@ -326,6 +315,14 @@ test pasa_levels-current "4.99 uA fails and 5.01 uA passes" -body {
 } -result {0 1}
 
 # DEVICE WALK
+test pasa_levels-includes "include lines of cells that the walk reads are dropped" -body {
+    pasa_levels::without_includes ".include cells/bias.spice\n.subckt top A\n.ends top" {/p/cells/bias.spice /p/cells/top.spice}
+} -result ".subckt top A\n.ends top"
+
+test pasa_levels-includes-other "an include of a file that is no cell of the walk fails" -body {
+    pasa_levels::without_includes ".include models/extra.spice\n.subckt top A\n.ends top" {/p/cells/top.spice}
+} -returnCodes error -result {a cell includes models/extra.spice, which is no cell of the walk}
+
 test pasa_levels-walk "the walk finds every device of a made-up hierarchy" -setup {
     set bias $pasa_levels::bias_cell
     set exempt $pasa_levels::exempt
@@ -485,18 +482,16 @@ test pasa_levels-exit-cascode "the check exits non-zero on a PASA whose CSA casc
     set copy [pasa_levels_test::copy cascode]
     set path [file join $copy cells csa.spice]
     lassign [pasa_levels_test::fingers $path XMcn] w l m
-    pasa_levels_test::edit $path "^(XMcn\\s.*\\sm=)$m\\s*\$" "\\1[expr {$m / 4}]"
+    pasa_levels_test::edit $path "^(XMcn\\s.*\\sm=)$m\\s+mult=$m\\s*\$" "\\1[expr {$m / 4}] mult=[expr {$m / 4}]"
     lassign [pasa_levels_test::run_check $copy] status output
     pasa_levels_test::failure_problems $status $output {signal-path headroom below 50 mV: .*Xcsa\.XMin }
 } -result {}
 
 # THE CHECK ON THE SCHEMATIC
-# Fails while stage B is the stand-in, which the check runs on only so that
-# the tests below have a whole PASA to read.
-test pasa_levels-run "the check passes the PASA with its own stage B" -body {
+test pasa_levels-run "the check passes the PASA" -body {
     lassign [pasa_levels_test::real] copy status output
-    list $status [lindex [split [string trimright $output \n] \n] end] [pasa_levels_test::own_stage_b]
-} -result {0 PASS 1}
+    list $status [lindex [split [string trimright $output \n] \n] end]
+} -result {0 PASS}
 
 test pasa_levels-run-table "the table holds every device at every corner, and the verdict comes last" -body {
     lassign [pasa_levels_test::real] copy status output

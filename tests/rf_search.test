@@ -133,8 +133,8 @@ test rf_search-reach-outside "a target 1% below the reach at VDD fails the run" 
 # the same point.
 test rf_search-plant-stop "a search that stops within 1% fails" -body {
     set search [csa_levels::inline ".include benches/rf_search.inc"]
-    if {[regsub -all {lt 1e-3} $search {lt 1e-2} search] != 1} {
-        error "the search has no single stop at 1e-3"
+    if {[regsub -all -line {^let rfs_tolerance = 1e-3$} $search {let rfs_tolerance = 1e-2} search] != 1} {
+        error "the search sets no single tolerance of 1e-3"
     }
     set failed 0
     foreach target {300e3 1e6 2.3e6} {

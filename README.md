@@ -2,7 +2,7 @@
 
 ratcsa is a Tcl library of Magic 8.3 layout generators for the SkyWater sky130A process, and the first block built with it: the PASA, the preamplifier and shaping amplifier at the front of a gaseous-detector readout channel. The generators draw multi-finger MOSFETs, guard rings and cap_mim_m3_1 arrays straight from the kit's layers, from one table of design rules, and the block's cells are laid out with them, extracted and signed off.
 
-The first cell is the charge-sensitive preamplifier (CSA) with its feedback capacitor and feedback transistor. The rest of the chain follows as schematics and then layouts. doc/pasa.rst is the datasheet and doc/design_review.rst the project's design review table.
+The whole chain exists as hand-written schematics: the charge-sensitive preamplifier (CSA), the pole-zero network, the CR stage with its reference replica, the fully differential RC stage and the bias cell. The CSA is laid out, and its own rows are met on its extracted netlist; the other cells follow as layouts. doc/pasa.rst is the datasheet and doc/design_review.rst the project's design review table.
 
 ## Requirements
 
@@ -14,6 +14,7 @@ The first cell is the charge-sensitive preamplifier (CSA) with its feedback capa
 | KLayout | the kit's DRC deck inside `signoff` |
 | Tcl 8.6 | tclsh runs the test runner and the own checks, and the suites use its tcltest package |
 | GNU make | the commands below |
+| script (util-linux) | runs `signoff` in `make test` on a terminal of its own, so its groups print as they end |
 | patch and git | `signoff` plants the faults of tests/faults with patch and copies the files that git tracks |
 | the sky130A kit in `$PDK_ROOT` | layers, rules, device models |
 | `signoff` | the project's sign-off command |
@@ -24,10 +25,11 @@ The first cell is the charge-sensitive preamplifier (CSA) with its feedback capa
 
     make                            # builds every layout under build/ and runs signoff run signoff/pasa.toml
     make test                       # builds the layouts, runs every Tcl suite, then signoff run
+    make check                      # the level checks of the CSA and of the whole chain
     make test-suite SUITE=mos       # runs the suite tests/mos.test alone
     tclsh tests/all.tcl mos runner  # runs the suites named, as does SUITE="mos runner"
 
-The test runner prints each suite's name as it starts and one line for each test, and writes Magic's own messages to build/test/magic.log. A suite name that has no file in tests/ fails the run. `make test` then says that `signoff run` is starting and prints its groups. Its last two lines are the test summary (`N passed, N failed`) and the verdict of `signoff run`, and it exits non-zero when a test or the sign-off fails. Note that `signoff` buffers its output in the pipe that keeps its verdict for the end, so its groups appear together when the run ends.
+The test runner prints each suite's name as it starts and one line for each test, and writes Magic's own messages to build/test/magic.log. A suite name that has no file in tests/ fails the run. `make test` then says that `signoff run` is starting and prints its groups. Its last two lines are the test summary (`N passed, N failed`) and the verdict of `signoff run`, and it exits non-zero when a test or the sign-off fails.
 
 .ci/run installs tcl, make and patch from Debian, checks that the other tools are on PATH and calls `make test` with an empty HOME.
 
@@ -38,10 +40,10 @@ The test runner prints each suite's name as it starts and one line for each test
 | ratcsa/ | the Tcl package: design rules, generators and routing helpers |
 | cells/ | hand-written SPICE schematics, one per cell |
 | layout/ | one Magic Tcl script per cell, building its layout with ratcsa |
-| benches/ | ngspice benches with their control scripts |
+| benches/ | ngspice benches with their control scripts, and study/ (the input-device study and the signal levels of the chain) |
 | checks/ | the project's own checks in Tcl |
 | signoff/ | pasa.toml, the locked specification pasa.limits.toml, and pending |
-| tests/ | tcltest suites, cases/ (inputs the project writes), fixtures/ (files taken from elsewhere), faults/ (planted faults) and misses (failing cases kept) |
+| tests/ | all.tcl (the runner), tcltest suites, cases/ (inputs the project writes), faults/ (planted faults) and misses (failing cases kept) |
 | doc/ | datasheet and design review |
 
 Nothing under build/ is committed.
