@@ -197,19 +197,28 @@ proc csa_levels::headroom {record} {
     return [expr {abs([dict get $record vds]) - abs([dict get $record vdsat])}]
 }
 
-# Least Vds - Vdsat over a list of {label record}, returned as {label headroom}.
-proc csa_levels::least {entries} {
+# The least value of a list of {label value}, returned as {label value};
+# an empty list fails with message
+proc csa_levels::lowest {entries message} {
     if {[llength $entries] == 0} {
-        error "no levels to judge"
+        error $message
     }
     set best {}
-    foreach {label record} $entries {
-        set value [headroom $record]
+    foreach {label value} $entries {
         if {$best eq "" || $value < [lindex $best 1]} {
             set best [list $label $value]
         }
     }
     return $best
+}
+
+# Least Vds - Vdsat over a list of {label record}, returned as {label headroom}.
+proc csa_levels::least {entries} {
+    set values {}
+    foreach {label record} $entries {
+        lappend values $label [headroom $record]
+    }
+    return [lowest $values "no levels to judge"]
 }
 
 proc csa_levels::passes {value} {

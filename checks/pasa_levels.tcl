@@ -578,21 +578,12 @@ proc pasa_levels::parse_reference {output} {
 
 # JUDGING
 proc pasa_levels::headroom {record} {
-    return [expr {abs([dict get $record vds]) - abs([dict get $record vdsat])}]
+    return [csa_levels::headroom $record]
 }
 
 # Least of a list of {label value} pairs, as {label value}
 proc pasa_levels::least {entries} {
-    if {![llength $entries]} {
-        error "nothing to judge"
-    }
-    set best {}
-    foreach {label value} $entries {
-        if {$best eq "" || $value < [lindex $best 1]} {
-            set best [list $label $value]
-        }
-    }
-    return $best
+    return [csa_levels::lowest $entries "nothing to judge"]
 }
 
 proc pasa_levels::headroom_passes {value} {

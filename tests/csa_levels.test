@@ -261,7 +261,7 @@ test csa_levels-cell-missing "a cell without the nfet cascode fails" -body {
 
 test csa_levels-cf-read "the feedback capacitor is read from the cell" -body {
     csa_levels::feedback $csa_levels_test::cell
-} -result {sky130_fd_pr__cap_mim_m3_1 {W=10 L=10 m=2}}
+} -result {sky130_fd_pr__cap_mim_m3_1 {W=10 L=10 m=2 mult=2}}
 
 test csa_levels-cf-missing "a cell without XCf fails" -body {
     csa_levels::feedback ".subckt csa IN OUT\nXMin X IN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 m=80\n.ends\n"
