@@ -628,15 +628,14 @@ proc pasa_levels::shortfalls {entries} {
 }
 
 # RUN
-# The text less its .include lines of cell files that the walk reads as
-# well; an include of any other file is an error
-proc pasa_levels::without_includes {text files} {
-    set tails [lmap path $files {file tail $path}]
+# The text less its .include lines of cell files, which the walk reads by
+# itself; an include of any other file is an error
+proc pasa_levels::without_includes {text folder} {
     set kept {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> name]} {
-            if {[file tail $name] ni $tails} {
-                error "a cell includes $name, which is no cell of the walk"
+            if {![file exists [file join $folder [file tail $name]]]} {
+                error "a cell includes $name, which is no cell file"
             }
             continue
         }
@@ -658,7 +657,7 @@ proc pasa_levels::prepare {folder top} {
     foreach path $files {
         set text [csa_levels::read_file $path]
         set known [dict merge $known [definitions $text]]
-        append cells [without_includes $text $files]
+        append cells [without_includes $text [file dirname $path]]
     }
     lassign $reference instance port
     set copy [ideal_copy [csa_levels::read_file [lindex $files 0]] $top $instance $port ${top}_ideal_ref ref_ideal $known]

@@ -315,13 +315,13 @@ test pasa_levels-current "4.99 uA fails and 5.01 uA passes" -body {
 } -result {0 1}
 
 # DEVICE WALK
-test pasa_levels-includes "include lines of cells that the walk reads are dropped" -body {
-    pasa_levels::without_includes ".include cells/bias.spice\n.subckt top A\n.ends top" {/p/cells/bias.spice /p/cells/top.spice}
+test pasa_levels-includes "include lines of cell files are dropped" -body {
+    pasa_levels::without_includes ".include cells/bias.spice\n.subckt top A\n.ends top" [file join $pasa_levels_test::root cells]
 } -result ".subckt top A\n.ends top"
 
-test pasa_levels-includes-other "an include of a file that is no cell of the walk fails" -body {
-    pasa_levels::without_includes ".include models/extra.spice\n.subckt top A\n.ends top" {/p/cells/top.spice}
-} -returnCodes error -result {a cell includes models/extra.spice, which is no cell of the walk}
+test pasa_levels-includes-other "an include of a file that is no cell fails" -body {
+    pasa_levels::without_includes ".include models/extra.spice\n.subckt top A\n.ends top" [file join $pasa_levels_test::root cells]
+} -returnCodes error -result {a cell includes models/extra.spice, which is no cell file}
 
 test pasa_levels-walk "the walk finds every device of a made-up hierarchy" -setup {
     set bias $pasa_levels::bias_cell
@@ -476,13 +476,13 @@ test pasa_levels-exit-usage "the check fails on two arguments" -body {
     pasa_levels_test::failure_problems {*}[pasa_levels_test::run_check a b] {usage: }
 } -result {}
 
-# With a quarter of its fingers, the CSA's cascode needs a larger Vgs and
+# With a third of its fingers, the CSA's cascode needs a larger Vgs and
 # pulls the input device's drain down at the +60 fC peak.
-test pasa_levels-exit-cascode "the check exits non-zero on a PASA whose CSA cascode is cut to a quarter" -body {
+test pasa_levels-exit-cascode "the check exits non-zero on a PASA whose CSA cascode is cut to a third" -body {
     set copy [pasa_levels_test::copy cascode]
     set path [file join $copy cells csa.spice]
     lassign [pasa_levels_test::fingers $path XMcn] w l m
-    pasa_levels_test::edit $path "^(XMcn\\s.*\\sm=)$m\\s+mult=$m\\s*\$" "\\1[expr {$m / 4}] mult=[expr {$m / 4}]"
+    pasa_levels_test::edit $path "^(XMcn\\s.*\\sm=)$m\\s+mult=$m\\s*\$" "\\1[expr {$m / 3}] mult=[expr {$m / 3}]"
     lassign [pasa_levels_test::run_check $copy] status output
     pasa_levels_test::failure_problems $status $output {signal-path headroom below 50 mV: .*Xcsa\.XMin }
 } -result {}
