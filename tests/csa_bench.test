@@ -1,14 +1,13 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [info script]] .. checks csa_levels.tcl]
+source [file join [file dirname [file normalize [info script]]] benches.tcl]
 
 namespace eval csa_bench {
     variable root $csa_levels::root
     variable folder [file join $root build test csa_bench]
     variable rf_target 1e6
     variable detector 12e-12
-    variable tolerance 0.02
     # kit card of cap_mim_m3_1: 2 fF/um2 on a side grown by 0.15 um
     variable cf_reference [expr {2 * 2e-15 * (10 + 0.15) ** 2}]
     variable charge 10e-15
@@ -20,40 +19,9 @@ namespace eval csa_bench {
     variable agreement 0.3  ;# points between the figure and a second method
 }
 
-# SPICE NUMBERS
-proc csa_bench::spice_value {text} {
-    set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number suffix]} {
-        error "not a number: $text"
-    }
-    set suffix [string tolower $suffix]
-    foreach {name scale} $scales {
-        if {$suffix ne "" && [string first $name $suffix] == 0} {
-            return [expr {$number * $scale}]
-        }
-    }
-    if {$suffix ne ""} {
-        error "unknown suffix in $text"
-    }
-    return [expr {double($number)}]
-}
-
 # Parameters of a stand-in, read from its .param lines.
 proc csa_bench::parameters {path} {
-    set result {}
-    foreach line [split [csa_levels::read_file $path] \n] {
-        if {[regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
-            foreach {name value} [regsub -all {\s*=\s*} $assignments " "] {
-                dict set result $name [spice_value $value]
-            }
-        }
-    }
-    foreach name {a0 fu fp2 cf kminus kplus r0 v0 vs twopi} {
-        if {![dict exists $result $name]} {
-            error "$path sets no $name"
-        }
-    }
-    return $result
+    return [benches::parameters $path {a0 fu fp2 cf kminus kplus r0 v0 vs twopi}]
 }
 
 # COMPLEX ARITHMETIC
@@ -180,9 +148,7 @@ proc csa_bench::deck {cell bench {rf_target ""}} {
     if {$rf_target eq ""} {
         set rf_target $csa_bench::rf_target
     }
-    set body [join [lrange [split $bench \n] 1 end] \n]
-    set body [regsub {\.end\s*$} [csa_levels::inline $body] ""]
-    return "[csa_levels::kit_header tt 27]$cell\n$body.param rf_target=$rf_target\n.end\n"
+    return [benches::deck $cell $bench [list rf_target $rf_target]]
 }
 
 proc csa_bench::run {name cell bench {rf_target ""}} {
@@ -195,58 +161,22 @@ proc csa_bench::bench {} {
     return [csa_levels::read_file [file join $root benches csa.sp]]
 }
 
-# Replaces one exact line of the bench; fails when the line is not there.
 proc csa_bench::patch {bench old new} {
-    set count [regsub -all -line "^[regsub -all {[][\\$^.*+?(){}|]} $old {\\&}]\$" $bench [string map {\\ \\\\ & \\&} $new] result]
-    if {$count != 1} {
-        error "the bench has $count lines '$old'"
-    }
-    return $result
+    return [benches::patch $bench $old $new]
 }
 
-# FIGURES
-# Every 'name = value' line, the value kept as printed.
 proc csa_bench::figures {output} {
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
-            dict lappend result $name $value
-        }
-    }
-    return $result
+    return [benches::figures $output]
 }
 
-# Problems of the printed figures against the hand calculation: a figure
-# missing, printed twice, not a finite number, unexpected, or off by more
-# than the tolerance.
+# Problems of the printed figures against the hand calculation, each figure
+# printed once
 proc csa_bench::compare {printed expected} {
-    variable tolerance
-    set problems {}
+    set once {}
     dict for {name value} $expected {
-        if {![dict exists $printed $name]} {
-            lappend problems "$name missing"
-            continue
-        }
-        set values [dict get $printed $name]
-        if {[llength $values] != 1} {
-            lappend problems "$name printed [llength $values] times"
-            continue
-        }
-        set text [lindex $values 0]
-        if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
-            lappend problems "$name is '$text'"
-            continue
-        }
-        if {abs($text - $value) > $tolerance * abs($value)} {
-            lappend problems [format "%s is %s against %.6g" $name $text $value]
-        }
+        dict set once $name [list $value]
     }
-    dict for {name values} $printed {
-        if {![dict exists $expected $name]} {
-            lappend problems "$name printed but not expected"
-        }
-    }
-    return $problems
+    return [benches::compare $printed $once]
 }
 
 proc csa_bench::check {case {bench ""}} {

@@ -2,7 +2,7 @@ package require tcltest
 namespace import -force ::tcltest::test
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-source [file join [file dirname [file normalize [info script]]] .. checks csa_levels.tcl]
+source [file join [file dirname [file normalize [info script]]] benches.tcl]
 
 namespace eval csa_study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -14,21 +14,13 @@ namespace eval csa_study {
     variable cf [check::kit_cf $cell]
 }
 
-# SPICE NUMBERS
-proc csa_study::spice_value {text} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf]?)$} $text -> number suffix]} {
-        error "not a number: $text"
-    }
-    return [expr {$number * [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]}]
-}
-
 # The value of one element or .param in a deck, found by a pattern whose
 # one group is the value
 proc csa_study::deck_value {path pattern what} {
     if {![regexp -nocase -line $pattern [csa_levels::read_file $path] -> value]} {
         error "no $what in $path"
     }
-    return [spice_value $value]
+    return [benches::spice_value $value]
 }
 
 # READING THE STUDY

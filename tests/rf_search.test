@@ -1,7 +1,7 @@
 package require tcltest
 namespace import -force ::tcltest::test
 
-source [file join [file dirname [info script]] .. checks csa_levels.tcl]
+source [file join [file dirname [file normalize [info script]]] benches.tcl]
 
 namespace eval rf_search {
     variable root $csa_levels::root
@@ -11,30 +11,9 @@ namespace eval rf_search {
     variable tolerance 1e-3  ;# the search's stop on resistance
 }
 
-# SPICE NUMBERS
-proc rf_search::spice_value {text} {
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf]?)$} $text -> number suffix]} {
-        error "not a number: $text"
-    }
-    return [expr {$number * [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]}]
-}
-
 # Parameters of a stand-in, read from its .param lines
 proc rf_search::parameters {path} {
-    set result {}
-    foreach line [split [csa_levels::read_file $path] \n] {
-        if {[regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
-            foreach {name value} [regsub -all {\s*=\s*} $assignments " "] {
-                dict set result $name [spice_value $value]
-            }
-        }
-    }
-    foreach name {a0 g0 vt s} {
-        if {![dict exists $result $name]} {
-            error "$path sets no $name"
-        }
-    }
-    return $result
+    return [benches::parameters $path {a0 g0 vt s}]
 }
 
 # HAND CALCULATION
