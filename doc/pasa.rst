@@ -387,6 +387,39 @@ excess over the true network is 0.15 dB; the case is kept as a listed miss
 in ``tests/misses``. On the PASA the stage A fit gives tp of 98.1 ns to
 99.5 ns and tz of 415.0 ns to 415.8 ns (signoff run below).
 
+Stage B loop bench
+------------------
+
+Stage B's common-mode loop has no port of its own to break, so
+``benches/shb_loop.tcl`` runs as a signoff command on shaper_b's extracted
+netlist. It moves the drain or source of every transistor on OUTP or OUTN
+(the output devices and the shutdown switches) onto two new ports, and
+``benches/shb_loop.sp`` joins each pair again through a 0 V source. The
+bench feeds stage B from stage A and its replica and from the bias cell,
+both as schematics, with ``cload`` on each output. Two AC runs from 1 kHz
+to 10 GHz inject the same voltage in series with both outputs and then the
+same current into both drive nodes, so only the common mode is excited, and
+Middlebrook's combination of the two gives the loop gain with the loading
+of both sides kept.
+
+- ``cm_pm_deg`` is 180 degrees plus the loop's phase where its gain
+  crosses 1, interpolated in log frequency. The run stops with an error
+  when the loop gain is not above 1 and in negative feedback at 1 kHz, or
+  crosses 1 more than once.
+- ``cm_ugf_mhz`` is that crossing, and ``rest_outp_v`` and ``rest_outn_v``
+  are the outputs at the operating point.
+
+``tests/shb_loop_bench.test`` runs the deck on stand-ins with a
+three-pole common-mode loop whose return ratio the test works out in
+complex arithmetic, at 70 degrees, just below and just above 45 degrees,
+and with no load. The bench meets the hand value within 0.01 degrees,
+where the test allows 0.5. A loop in positive feedback and one below unity
+gain fail the run, and two planted bugs, the voltage injection alone and a
+current injection counted on one side, each fail. The break itself is
+tested on the schematic (it moves XM2p, XM3p and XSp, and the same on the
+OUTN side) and on netlists without the cell, its .ends, a port or a driver,
+which it refuses.
+
 Stand-ins
 ---------
 

@@ -45,6 +45,32 @@ proc benches::parameters {path {required {}}} {
     return $result
 }
 
+# COMPLEX ARITHMETIC
+proc benches::cadd {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc benches::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc benches::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
+}
+
+proc benches::cabs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
+
+proc benches::carg {a} {
+    return [expr {atan2([lindex $a 1], [lindex $a 0])}]
+}
+
 # DECK AND RUN
 # The deck is built as signoff builds it: the kit models of the tt corner,
 # the cell, then the bench without its title and with its includes inlined.

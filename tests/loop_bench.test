@@ -14,32 +14,6 @@ namespace eval loop_bench {
     variable hands {}
 }
 
-# COMPLEX ARITHMETIC
-proc loop_bench::cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc loop_bench::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc loop_bench::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set size [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
-}
-
-proc loop_bench::cabs {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
-proc loop_bench::carg {a} {
-    return [expr {atan2([lindex $a 1], [lindex $a 0])}]
-}
-
 # HAND CALCULATION
 # Each amplifier of a stand-in is A = a0 / ((1 + s a0 / wu) (1 + s / wp2)),
 # with suffix c for the CSA and a for stage A. With 1 A into IN, the node
@@ -53,7 +27,7 @@ proc loop_bench::amplifier {p stage omega} {
     set a0 [dict get $p a0$stage]
     set first [list 1 [expr {$omega * $a0 / ($twopi * [dict get $p fu$stage])}]]
     set second [list 1 [expr {$omega / ($twopi * [dict get $p fp2$stage])}]]
-    return [cdiv [list $a0 0] [cmul $first $second]]
+    return [benches::cdiv [list $a0 0] [benches::cmul $first $second]]
 }
 
 proc loop_bench::admittances {p rf omega} {
@@ -68,29 +42,29 @@ proc loop_bench::admittances {p rf omega} {
 proc loop_bench::csa {p rf omega} {
     variable detector
     lassign [admittances $p $rf $omega] feedback
-    set inverse [cdiv {1 0} [amplifier $p c $omega]]
-    set denominator [cadd [cmul $feedback [cadd {1 0} $inverse]] \
-        [cmul [list 0 [expr {$omega * $detector}]] $inverse]]
-    return [cdiv {-1 0} $denominator]
+    set inverse [benches::cdiv {1 0} [amplifier $p c $omega]]
+    set denominator [benches::cadd [benches::cmul $feedback [benches::cadd {1 0} $inverse]] \
+        [benches::cmul [list 0 [expr {$omega * $detector}]] $inverse]]
+    return [benches::cdiv {-1 0} $denominator]
 }
 
 proc loop_bench::stage_a {p rf omega} {
     lassign [admittances $p $rf $omega] - input shaper
-    set inverse [cdiv {1 0} [amplifier $p a $omega]]
-    set total [cadd [cadd $input $shaper] [list 0 [expr {$omega * [dict get $p cin]}]]]
-    set denominator [cadd $shaper [cmul $total $inverse]]
-    return [cdiv [list [expr {-[lindex $input 0]}] [expr {-[lindex $input 1]}]] $denominator]
+    set inverse [benches::cdiv {1 0} [amplifier $p a $omega]]
+    set total [benches::cadd [benches::cadd $input $shaper] [list 0 [expr {$omega * [dict get $p cin]}]]]
+    set denominator [benches::cadd $shaper [benches::cmul $total $inverse]]
+    return [benches::cdiv [list [expr {-[lindex $input 0]}] [expr {-[lindex $input 1]}]] $denominator]
 }
 
 proc loop_bench::loop_gain {p rf loop omega} {
     variable detector
     lassign [admittances $p $rf $omega] feedback input shaper
     if {$loop eq "csa"} {
-        set load [cadd $feedback [list 0 [expr {$omega * $detector}]]]
-        return [cmul [amplifier $p c $omega] [cdiv $feedback $load]]
+        set load [benches::cadd $feedback [list 0 [expr {$omega * $detector}]]]
+        return [benches::cmul [amplifier $p c $omega] [benches::cdiv $feedback $load]]
     }
-    set load [cadd [cadd $input $shaper] [list 0 [expr {$omega * [dict get $p cin]}]]]
-    return [cmul [amplifier $p a $omega] [cdiv $shaper $load]]
+    set load [benches::cadd [benches::cadd $input $shaper] [list 0 [expr {$omega * [dict get $p cin]}]]]
+    return [benches::cmul [amplifier $p a $omega] [benches::cdiv $shaper $load]]
 }
 
 # Phase margin in degrees of loop csa or sha, at the unity crossing found by
@@ -101,13 +75,13 @@ proc loop_bench::margin {p loop} {
     set high [expr {2 * acos(-1) * 1e11}]
     for {set i 0} {$i < 100} {incr i} {
         set middle [expr {sqrt($low * $high)}]
-        if {[cabs [loop_gain $p $rf_target $loop $middle]] > 1} {
+        if {[benches::cabs [loop_gain $p $rf_target $loop $middle]] > 1} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    return [expr {180 + [carg [loop_gain $p $rf_target $loop $low]] * 180 / acos(-1)}]
+    return [expr {180 + [benches::carg [loop_gain $p $rf_target $loop $low]] * 180 / acos(-1)}]
 }
 
 # The bench's sweep, 50 points a decade from 1 Hz to 1 GHz, in rad/s.
@@ -144,7 +118,7 @@ proc loop_bench::expected {p} {
     set result [dict create biasdecay_v [expr {[dict get $p v0] - [dict get $p vs] * log($rf / [dict get $p r0])}]]
 
     # CSA
-    set magnitudes [lmap omega $grid {cabs [csa $p $rf $omega]}]
+    set magnitudes [lmap omega $grid {benches::cabs [csa $p $rf $omega]}]
     set rdc [lindex $magnitudes 0]
     set corner 1
     while {[lindex $magnitudes $corner] >= $rdc / sqrt(2)} {
@@ -156,7 +130,7 @@ proc loop_bench::expected {p} {
     set high [lindex $grid $corner]
     for {set i 0} {$i < 100} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {[cabs [csa $p $rf $middle]] > $rdc / sqrt(2)} {
+        if {[benches::cabs [csa $p $rf $middle]] > $rdc / sqrt(2)} {
             set low $middle
         } else {
             set high $middle
@@ -177,11 +151,11 @@ proc loop_bench::expected {p} {
     set previous 0.0
     set best -Inf
     foreach omega $grid response $responses {
-        set ratio [cdiv $response $lowest]
-        set step [expr {[carg $ratio] - $previous}]
+        set ratio [benches::cdiv $response $lowest]
+        set step [expr {[benches::carg $ratio] - $previous}]
         set step [expr {$step - 2 * acos(-1) * round($step / (2 * acos(-1)))}]
         set phase [expr {$phase + $step}]
-        set previous [carg $ratio]
+        set previous [benches::carg $ratio]
         if {$phase > $best} {
             set best $phase
             set fit $ratio
@@ -194,9 +168,9 @@ proc loop_bench::expected {p} {
     }
     set tp [expr {($a - 1) / ($fit_omega * $b)}]
     set tz [expr {($b + $a * $fit_omega * $tp) / $fit_omega}]
-    set magnitudes [lmap response $responses {cabs $response}]
+    set magnitudes [lmap response $responses {benches::cabs $response}]
     set ideals [lmap omega $grid {
-        expr {[cabs $lowest] * hypot(1, $omega * $tz) / hypot(1, $omega * $tp)}
+        expr {[benches::cabs $lowest] * hypot(1, $omega * $tz) / hypot(1, $omega * $tp)}
     }]
     lassign [peak $grid $magnitudes $ideals] excess frequency
     dict set result tz_ns [expr {$tz * 1e9}]
@@ -352,9 +326,9 @@ proc loop_bench::true_peaks {p} {
     set tp [dict get $p tau]
     set gain [expr {4 * $cf * $tp / ([dict get $p csh] * $tz)}]
     set grid [grid]
-    set csa [lmap omega $grid {cabs [csa $p $rf $omega]}]
+    set csa [lmap omega $grid {benches::cabs [csa $p $rf $omega]}]
     set csa_ideal [lmap omega $grid {expr {$rf / hypot(1, $omega * $rf * $cf)}}]
-    set stage_a [lmap omega $grid {cabs [stage_a $p $rf $omega]}]
+    set stage_a [lmap omega $grid {benches::cabs [stage_a $p $rf $omega]}]
     set stage_a_ideal [lmap omega $grid {expr {$gain * hypot(1, $omega * $tz) / hypot(1, $omega * $tp)}}]
     return [list [lindex [peak $grid $csa $csa_ideal] 0] [lindex [peak $grid $stage_a $stage_a_ideal] 0]]
 }
