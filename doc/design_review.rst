@@ -150,3 +150,8 @@ Cases from the later readings
      - misleads the reader
      - Each reason says what is missing: the PASA's layout, the noise, loop or wake bench, or a cell's layout.
      - Fixed in signoff/pending.
+   * - 8.8
+     - Stage B's extracted common-mode loop oscillated: ccpair tied 140 dummy fingers to tail.
+     - breaks gain, peaking, linearity
+     - Dummy units tie to their own body tap.
+     - Fixed. Row shb_cm_margin: 62.7 to 65.5 degrees with 2 pF (limit 45).

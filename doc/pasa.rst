@@ -548,7 +548,9 @@ there are its output.
   string and the array.
 - shaper_b: the input pair in common centroid, a 4 x 4 grid of 7-finger
   units in a ring of dummy units, inside an n-well ring and a p+ guard
-  ring. The loads, output devices and common-mode devices are interdigitated
+  ring. Each dummy unit ties its gate, drain and source to its own n-well
+  tap, so the dummies hang on VDD and not on tail, where they would put a
+  pole inside the common-mode loop. The loads, output devices and common-mode devices are interdigitated
   with dummies, R2, Rf2, the load, nulling and sense resistors are
   res_high_po strings, the divider a res_xhigh_po string, and Cf2 and the
   Miller capacitors common-centroid MIM arrays with dummies. The cell is not
@@ -568,7 +570,7 @@ csa      11,320     47.0%  751.1
 bias     6,449      79.6%  954.5
 pz       4,464      88.2%  126.4
 shaper_a 6,994      82.4%  472.2
-shaper_b 16,879     75.6%  1,642.3
+shaper_b 16,879     75.6%  1,507.6
 ======== ========== ====== ==============
 
 The MIM arrays hold most of the boxes that count as filled in pz and
@@ -585,7 +587,7 @@ Results
 Every figure below comes from ``signoff run signoff/pasa.toml``. The rows of
 the PASA run on its schematic (the items ROW/schematic). The CSA's own rows
 run on the netlists that Magic extracts from the CSA's and the bias cell's
-layouts. Passives are typical. BIASDECAY is searched for each
+layouts, and shb_cm_margin on stage B's. Passives are typical. BIASDECAY is searched for each
 run.
 
 =================== ========== ============ ============ ============ ===================
@@ -605,6 +607,8 @@ enc_e               2.3 MOhm   574.5        633.2        501.0        enc, 1000
 enc_e               300 kOhm   726.6        797.3        637.0        enc_fast (stretch), 1000
 csa_peak_db         1 MOhm     0.0012       0.0014       0.0011       csa_stability, 1
 sha_peak_db         1 MOhm     0.41         0.39         0.44         sha_stability, 1
+cm_pm_deg, 2 pF                63.9         62.7         65.5         shb_cm_margin, 45
+cm_pm_deg, no load             74.8         73.8         76.7         shb_cm_margin, 45
 rf_top_kohm                    143.0        202.0        93.9         rf_top, 300
 span_mv                        279.5        388.9        191.9        rf_span, 100
 biasdecay_v         300 kOhm   1.4594       1.5722       1.3944
@@ -694,6 +698,13 @@ second-order loop would be a damping factor of about 0.59 and a phase
 margin near 59 degrees. That figure is mostly the fit described under the
 loop bench, because stage A's loop gain at the fitting frequency is only
 tens, and it bounds the peaking from above.
+
+Stage B's common-mode loop on its extracted netlist has 62.7 to 65.5
+degrees of phase margin with 2 pF on each output, crossing unity at
+13.7 MHz to 15.4 MHz, and 73.8 to 76.7 degrees with no load. On the
+schematic the same bench reads 67.1 to 69.6 degrees with 2 pF and 58.0 to
+59.9 degrees with no load (``signoff sim signoff/pasa.toml shb_loop
+--schematic``), where the outputs carry no wiring.
 
 Run time
 --------

@@ -25,14 +25,16 @@ Generators
 =================== =============================================================== ==========================================================
 Generator           Parameters (default)                                            Terminals
 =================== =============================================================== ==========================================================
-``mos``             name, type, w, l, nf, dummies (0), body (tap for a pfet)        g, d, s, and b with a tap
+``mos``             name, type, w, l, nf, dummies (0), body (tap for a pfet), tie   g, d, s, and b with a tap
+                    (none, or body with a tap)
 ``interdigit``      name, type, w, l, pattern (letters, such as ABBA), dummies      X.g, X.d, X.s for each letter X, and b
                     (1 at each end), body, sources (letter to source net)
 ``mirror``          name, type, w, l, ratio (1:4, 1:2:4), fingers (1 a unit),       X.g, X.d, X.s, with a cascode X.cg and X.cs, and b
                     dummies (1), body, cascode (0), cascode_l (l)
 ``ccpair``          name, type, w, l, nf, rows (2), columns (2), use (pair or       A.g, A.d, B.g, B.d, s, and b
                     loads), gates (separate for a pair, common for loads),
-                    dummies (1 ring of units), body (tap)
+                    dummies (1 ring of units), body (tap, none only with no
+                    dummies)
 ``mim_array``       name, unit ({10 10} um), caps (name to unit count), dummies (1) NAME.top and NAME.bot for each capacitor, and dummy
 ``poly_string``     name, model (res_high_po or res_xhigh_po), w (0.35, 0.69, 1.41, a, b, tap.N, dummy.left and dummy.right
                     2.85 or 5.73), l, segments, dummies (1 at each end), taps,
@@ -51,9 +53,14 @@ Generator           Parameters (default)                                        
   the middle or within half a finger of it. The reference's diode connection
   is drawn. With a cascode row the mirror gate joins the reference's upper
   drain, the input, and the cascode gate is a terminal of its own.
+- ``mos`` with tie body joins gate, drain, source and body by a met1 strap
+  from the tap to the gate bar, which makes the device a tied-off dummy.
 - ``ccpair`` repeats ABBA along each row and inverts alternate pairs of
   rows, so 2 x 2 reads AB over BA and 2 x 4 ABBA over BAAB, inside a ring of
-  dummy units tied to the sources.
+  dummy units. Each dummy unit is a ``mos`` cell with tie body, so the
+  dummies load b and never the sources. The source line of each row joins
+  only its A and B units and crosses the dummy columns to the west spine on
+  met2.
 - ``poly_string`` draws each segment as a body of the model's resistor layer
   between two heads of 2.16 um, with the links at alternate ends. l is the
   length that Magic extracts, and the drawn body is 0.16 um shorter. The
@@ -78,7 +85,8 @@ layout, never from the parameters:
   extraction, the cascode stacks, the centroid of each device.
 - ccpair: the pattern from the extracted devices of each unit, the centroids
   of A and B within one grid step of each other and of the grid's centre,
-  the dummy count, and one gate and one drain net for each device.
+  the dummy count, one gate and one drain net for each device, and every
+  dummy's gate, drain and source on b.
 - guard_ring and nwell_ring: the closure of the tap, li and met1 as one
   region around the inner box, the contact pitch along every side (0.34 um
   for licon and 0.36 um for mcon), and rings cut on purpose, which fail.

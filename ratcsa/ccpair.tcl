@@ -54,9 +54,19 @@ proc ratcsa::CcpairPlan {params} {
     if {$use eq "pair" && $gates eq "common"} {
         Refuse $who "gates = common is not drawn for use = pair, whose gates are its two inputs"
     }
+    if {$body eq "none" && $dummies > 0} {
+        Refuse $who "dummies = $dummies needs body = tap, the tap that each dummy unit ties to"
+    }
     set unit ${name}_unit
-    if {[cellname list exists $unit] ne "0"} {
-        Refuse $who "name = $name: its unit cell $unit exists already"
+    set dummy ${name}_dummy
+    set cells [list $unit]
+    if {$dummies > 0} {
+        lappend cells $dummy
+    }
+    foreach cell $cells {
+        if {[cellname list exists $cell] ne "0"} {
+            Refuse $who "name = $name: its unit cell $cell exists already"
+        }
     }
 
     set roles [dict create]
@@ -72,29 +82,43 @@ proc ratcsa::CcpairPlan {params} {
         }
     }
     dict set p unit $unit
+    dict set p dummy $dummy
     dict set p roles $roles
     return $p
 }
 
-# Draws the unit and then the pair; a failure on the way deletes the unit
-# again, and Draw deletes the pair
+# Draws the unit, the dummy unit and then the pair; a failure on the way
+# deletes the units again, and Draw deletes the pair
 proc ratcsa::CcpairPaint {plan} {
-    set unitResult [mos [dict create name [dict get $plan unit] type [dict get $plan type] \
-        w [dict get $plan w] l [dict get $plan l] nf [dict get $plan nf] body [dict get $plan body]]]
-    if {[catch {CcpairDraw $plan $unitResult} result options]} {
-        cellname delete [dict get $plan unit]
+    set params [dict create type [dict get $plan type] w [dict get $plan w] l [dict get $plan l] \
+        nf [dict get $plan nf] body [dict get $plan body]]
+    set unitResult [mos [dict merge $params [list name [dict get $plan unit]]]]
+    set drawn [list [dict get $plan unit]]
+    set failed [catch {
+        if {[dict get $plan dummies] > 0} {
+            mos [dict merge $params [list name [dict get $plan dummy] tie body]]
+            lappend drawn [dict get $plan dummy]
+        }
+        CcpairDraw $plan $unitResult
+    } result options]
+    if {$failed} {
+        foreach cell $drawn {
+            cellname delete $cell
+        }
         return -options $options $result
     }
     return $result
 }
 
-# Dummy units are tied off to s, as ratcsa::mos ties its dummy fingers: a
-# met2 strap over each joins its gate, drain and source bars. Met1 lines
-# along the source and body bars join each row. Above each row of A and B
-# units a channel holds one met2 track for each gate and drain net, reached
-# by a met1 stub from each gate and a met3 stub from each drain. Met3
-# spines east of the grid join the tracks of a net, and met1 spines join
-# the source lines on the west and the body lines on the east.
+# Dummy units are ratcsa::mos cells tied to their own body tap, so they
+# reach b through the body lines and hang nothing on s. A met1 line along
+# the source bars joins the A and B units of each row and crosses the dummy
+# columns to the west on met2. Met1 lines along the body bars join every
+# row. Above each row of A and B units a channel holds one met2 track for
+# each gate and drain net, reached by a met1 stub from each gate and a met3
+# stub from each drain. Met3 spines east of the grid join the tracks of a
+# net, and met1 spines join the source lines on the west and the body lines
+# on the east.
 proc ratcsa::CcpairDraw {plan unitResult} {
     variable pairTrack
     variable pairStub
@@ -167,23 +191,16 @@ proc ratcsa::CcpairDraw {plan unitResult} {
             lassign $slot i j
             set x0 [expr {$j * $pitchX - $bx1}]
             set y0 [expr {[lindex $rowY $i] - $by1}]
+            if {$role eq "dummy"} {
+                place $dummy [Microns $x0] [Microns $y0] N ${role}_${i}_$j
+                continue
+            }
             place $unit [Microns $x0] [Microns $y0] N ${role}_${i}_$j
             foreach key [array names bar] {
                 set at($key) [lmap value $bar($key) shift [list $x0 $y0 $x0 $y0] {expr {$value + $shift}}]
             }
             lassign $at(g) gx1 gy1 gx2 gy2
-            lassign $at(s) sx1 sy1 sx2 sy2
             lassign $at(d) dx1 dy1 dx2 dy2
-
-            if {$role eq "dummy"} {
-                set middle [expr {($gx1 + $gx2) / 2}]
-                set strap [list [expr {$middle - $stub / 2}] $sy1 [expr {$middle + $stub / 2}] $gy2]
-                PaintBox met2 $strap
-                foreach bottom [list $sy1 $gy1] top [list $sy2 $gy2] {
-                    via_stack met1 met2 [BoxMicrons [list [lindex $strap 0] $bottom [lindex $strap 2] $top]]
-                }
-                continue
-            }
 
             # Gate and drain stubs onto the channel above the row
             set base [expr {[lindex $rowY $i] + $height + $clear}]
@@ -205,13 +222,33 @@ proc ratcsa::CcpairDraw {plan unitResult} {
             }
         }
 
-        # Source and body lines along the rows
+        # Source lines along the rows of A and B units. Where dummy columns
+        # lie west of the line, a met2 bridge over them takes it to the spine.
+        lassign $bar(s) sx1 sy1 sx2 sy2
+        set lineX1 [expr {$dummies > 0 ? $dummies * $pitchX - $bx1 + $sx1 : [lindex $sSpine 0]}]
+        set lineX2 [expr {($dummies + $columns - 1) * $pitchX - $bx1 + $sx2}]
+        for {set i $dummies} {$i < $dummies + $rows} {incr i} {
+            set y0 [expr {[lindex $rowY $i] - $by1}]
+            set ly1 [expr {$sy1 + $y0}]
+            set ly2 [expr {$sy2 + $y0}]
+            Paint met1 $lineX1 $ly1 $lineX2 $ly2
+            if {$dummies > 0} {
+                set via [list $lineX1 $ly1 [expr {$lineX1 + $stub}] $ly2]
+                via_stack met1 met2 [BoxMicrons $via]
+                via_stack met1 met2 [BoxMicrons [list [lindex $sSpine 0] $ly1 [lindex $sSpine 2] $ly2]]
+                Paint met2 [lindex $sSpine 0] $ly1 [lindex $via 2] $ly2
+            }
+        }
+        # The spine runs the whole height of the grid, so that its ends, where
+        # a router lands, lie clear of the bridges' vias
+        lset sSpine 1 [expr {$sy1 + [lindex $rowY 0] - $by1}]
+        lset sSpine 3 [expr {$sy2 + [lindex $rowY end] - $by1}]
+        PaintBox met1 $sSpine
+
+        # Body lines along every row
         set first [expr {-$bx1}]
-        set last [expr {($gridColumns - 1) * $pitchX - $bx1}]
         foreach y $rowY {
             set y0 [expr {$y - $by1}]
-            lassign $bar(s) - sy1 sx2 sy2
-            Paint met1 [lindex $sSpine 0] [expr {$sy1 + $y0}] [expr {$sx2 + $last}] [expr {$sy2 + $y0}]
             if {$tap} {
                 lassign $bar(b) bodyX1 bodyY1 - bodyY2
                 Paint met1 [expr {$bodyX1 + $first}] [expr {$bodyY1 + $y0}] [lindex $bSpine 2] [expr {$bodyY2 + $y0}]
@@ -219,9 +256,6 @@ proc ratcsa::CcpairDraw {plan unitResult} {
         }
         set y1 [expr {[lindex $rowY 0] - $by1}]
         set y2 [expr {[lindex $rowY end] - $by1}]
-        lset sSpine 1 [expr {[lindex $bar(s) 1] + $y1}]
-        lset sSpine 3 [expr {[lindex $bar(s) 3] + $y2}]
-        PaintBox met1 $sSpine
         if {$tap} {
             lset bSpine 1 [expr {[lindex $bar(b) 1] + $y1}]
             lset bSpine 3 [expr {[lindex $bar(b) 3] + $y2}]

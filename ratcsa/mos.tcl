@@ -49,6 +49,7 @@ proc ratcsa::MosPlan {params} {
         {nf      count                                              1 {}}
         {dummies count                                              0 0}
         {body    {none tap}                                         0 {}}
+        {tie     {none body}                                        0 none}
     } $params]
     dict with p {}
     set device [dict get $devices $type]
@@ -60,6 +61,9 @@ proc ratcsa::MosPlan {params} {
     GateSize $who $type $w $l
     if {$nf < 1} {
         Refuse $who "nf = $nf is below 1 finger"
+    }
+    if {$tie eq "body" && $body ne "tap"} {
+        Refuse $who "tie = body needs body = tap, the tap that it ties to"
     }
 
     # RULES IN INTERNAL UNITS
@@ -180,6 +184,15 @@ proc ratcsa::MosPlan {params} {
         dict with tap {}
     }
 
+    # TIE TO THE BODY
+    # A met1 strap over the first drain stripe, from the tap's met1 up
+    # through the source bar to the top of the gate bar
+    if {$tie eq "body"} {
+        set firstDrain [lindex [lsearch -all -inline -index 2 $columns d] 0 0]
+        set tieX1 [expr {$firstDrain + ($column - $stripe) / 2}]
+        set tieStrap [list $tieX1 [lindex $tapMetal 1] [expr {$tieX1 + $stripe}] [lindex $gateBar 3]]
+    }
+
     # N-WELL AROUND THE DIFFUSION AND TAP
     if {$pfet} {
         set wellBox [WellBox $diffX1 $diffX2 [expr {$body eq "tap" ? [lindex $tapBox 1] : 0}] $W]
@@ -227,6 +240,9 @@ proc ratcsa::MosPlan {params} {
         lappend shapes [list met1 [list $sx1 $stripeBottom [expr {$sx1 + $stripe}] [expr {$W - $contactEnd + $m1End}]]]
     }
     lappend shapes [list met1 $gateBar] [list met1 $sourceBar] [list met2 $drainBar]
+    if {$tie eq "body"} {
+        lappend shapes [list met1 $tieStrap]
+    }
 
     foreach entry $columns {
         lassign $entry x1 x2 net

@@ -59,7 +59,7 @@ proc check::ext_devices {cell} {
 }
 
 # Device of an extracted transistor: A or B by its drain net, dummy when
-# gate and diffusions are all on s
+# gate and diffusions are all on the body net b
 proc check::device_kind {nodes} {
     lassign $nodes - gate first second
     if {"A_d" in [list $first $second]} {
@@ -68,7 +68,7 @@ proc check::device_kind {nodes} {
     if {"B_d" in [list $first $second]} {
         return B
     }
-    if {$gate eq "s" && $first eq "s" && $second eq "s"} {
+    if {$gate eq "b" && $first eq "b" && $second eq "b"} {
         return dummy
     }
     return other
@@ -138,8 +138,9 @@ proc check::centroid_steps {units} {
 }
 
 # Counts {A B dummy} of extracted devices of a wrapped pair whose nets are
-# as drawn (A: gate A_g or the common gate, drain A_d, source s, body b),
-# the count of distinct gate nets of A and B, and every other device
+# as drawn (A: gate A_g or the common gate, drain A_d, source s, body b;
+# a dummy: every terminal on b), the count of distinct gate nets of A and
+# B, and every other device, among them any other device on s
 proc check::pair_devices {result model w l} {
     set count [dict create A 0 B 0 dummy 0]
     set gates [dict create]
@@ -171,6 +172,19 @@ proc check::pair_devices {result model w l} {
     return [list {*}[dict values $count] [llength [lsort -unique $gateNets]] $other]
 }
 
+# Nets {gate first second} of the extracted devices of a wrapped pair that
+# join neither A_d nor B_d, each set once
+proc check::dummy_nets {result} {
+    set nets {}
+    foreach device [devices [wrap $result]] {
+        lassign [lindex $device 1] first gate second
+        if {"A_d" ni [list $first $second] && "B_d" ni [list $first $second]} {
+            lappend nets [list $gate $first $second]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
 # REFUSED PARAMETERS
 
 set check::base {type nfet_01v8 w 1 l 0.5 nf 2}
@@ -188,6 +202,7 @@ set check::refusals {
     use-unknown            {use mirror}                    {*use = 'mirror' is not one of pair, loads*}
     gates-unknown          {gates shared}                  {*gates = 'shared' is not one of separate, common*}
     body-unknown           {body well}                     {*body = 'well' is not one of tap, none*}
+    body-none-dummies      {body none dummies 2}           {*dummies = 2 needs body = tap*}
     dummies-negative       {dummies -1}                    {*dummies = -1 is negative*}
     rows-word              {rows two}                      {*rows = 'two' is not an integer*}
     nf-fraction            {nf 1.5}                        {*nf = '1.5' is not an integer*}
@@ -228,6 +243,13 @@ test ccpair-refuse-unit-exists {refuses a name whose unit cell exists already} -
 } -body {
     check::refusal {ratcsa::ccpair [dict merge [list name $name] $check::base]}
 } -match glob -result [list 1 "*its unit cell *_unit exists already*" 1 1]
+
+test ccpair-refuse-dummy-exists {refuses a name whose dummy unit cell exists already} -setup {
+    set name [check::fresh taken]
+    cellname create ${name}_dummy
+} -body {
+    check::refusal {ratcsa::ccpair [dict merge [list name $name] $check::base]}
+} -match glob -result [list 1 "*its unit cell *_dummy exists already*" 1 1]
 
 foreach {case change} {
     w-at-difftap.2       {w 0.42}
@@ -297,6 +319,10 @@ foreach {case params model pattern} {
         check::pair_devices $result $model [dict get $params w] [dict get $params l]
     } -result [list $half $half [expr {$expectedDummies * $nf}] $gateNets {}]
 
+    test ccpair-tied-$case "every dummy has its gate, drain and source on b: $case" -body {
+        check::dummy_nets $result
+    } -result [expr {$expectedDummies > 0 ? {{b b b}} : {}}]
+
     test ccpair-terminals-$case "every terminal box lies on its layer: $case" -body {
         set off {}
         dict for {name terminal} [dict get $result terminals] {
@@ -317,8 +343,8 @@ test ccpair-centroid-catches {the centroid check reads an AB over AB grid as one
     check::centroid_steps {{A 0 0 10 10} {B 20 0 30 10} {A 0 20 10 30} {B 20 20 30 30}}
 } -result {1.000 0.500 0.500}
 
-test ccpair-body-none {with body none the pair has no b terminal and its nfets no tap} -body {
-    set result [ratcsa::ccpair [dict merge [list name [check::fresh bare]] $check::base {body none}]]
+test ccpair-body-none {with body none and no dummies the pair has no b terminal and its nfets no tap} -body {
+    set result [ratcsa::ccpair [dict merge [list name [check::fresh bare]] $check::base {body none dummies 0}]]
     list [lsort [dict keys [dict get $result terminals]]] \
         [llength [check::layer_rects [dict get $result cell] ptap]]
 } -result {{A.d A.g B.d B.g s} 0}

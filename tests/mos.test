@@ -115,6 +115,8 @@ set check::refusals {
     l-off-grid             {l 0.1523}                      {*l = 0.1523 is off the 0.005 um grid*}
     type-unknown           {type nfet_03v3_nvt}            {*type = 'nfet_03v3_nvt' is not one of*}
     body-unknown           {body well}                     {*body = 'well' is not one of none, tap*}
+    tie-unknown            {tie gate body tap}             {*tie = 'gate' is not one of none, body*}
+    tie-without-tap        {tie body body none}            {*tie = body needs body = tap*}
     unknown-key            {m 2}                           {*unknown key m*}
     name-garbled           {name {two words}}              {*name = 'two words' is not a cell name*}
 }
@@ -212,6 +214,23 @@ test mos-extract-body-nfet {an nfet with a tap has its body on b} -body {
     lsort -unique [lmap device [check::devices [check::wrap $result]] {lindex $device 1 3}]
 } -result b
 
+# A tied-off device is wrapped with a port on b alone, so a terminal that
+# the tie misses extracts on a net of its own
+foreach {case params count} {
+    nfet-tap      {type nfet_01v8 w 1 l 0.5 nf 1 body tap}     1
+    pfet          {type pfet_01v8 w 2 l 1 nf 1}                1
+    pfet-dummies  {type pfet_01v8 w 2 l 1 nf 3 dummies 1}      5
+} {
+    set params [dict merge [list name [check::fresh tied] tie body] $params]
+    test mos-tie-$case "tie body puts gate, drain, source and body on b: $case" -body {
+        set result [ratcsa::mos $params]
+        set keys [lsort [dict keys [dict get $result terminals]]]
+        dict set result terminals [dict filter [dict get $result terminals] key b]
+        set devices [check::devices [check::wrap $result]]
+        list $keys [llength $devices] [lsort -unique [lmap device $devices {lindex $device 1}]]
+    } -result [list {b d g s} $count {{b b b b}}]
+}
+
 test mos-diffusion-height {the n diffusion drawn is w high and one strip per side of a break} -body {
     set result [ratcsa::mos [list name [check::fresh strip] type nfet_01v8 w 2.5 l 0.5 nf 3 dummies 1]]
     set rects [check::layer_rects [dict get $result cell] ndiff]
@@ -246,6 +265,10 @@ foreach {case params} {
     narrow-odd   {type nfet_01v8 w 0.42 l 0.15 nf 3 dummies 2 body tap}
     lvt-pfet     {type pfet_01v8_lvt w 0.42 l 0.35 nf 1 dummies 1}
     pfet-dummies {type pfet_01v8 w 0.42 l 0.15 nf 2 dummies 2}
+    tie-smallest {type nfet_01v8 w 0.42 l 0.15 nf 1 body tap tie body}
+    tie-nfet     {type nfet_01v8 w 10 l 0.5 nf 8 dummies 1 body tap tie body}
+    tie-pfet     {type pfet_01v8 w 0.42 l 0.15 nf 3 dummies 2 tie body}
+    tie-lvt-pfet {type pfet_01v8_lvt w 0.84 l 0.35 nf 1 tie body}
 } {
     set params [dict merge [list name [check::fresh clean]] $params]
     test mos-drc-$case "Magic's full rules find nothing: $case" -body {
