@@ -13,9 +13,12 @@ shutdown.
 
 Every figure below names the run that made it. Each cell of the chain is
 laid out and passes drc, lvs and pex on its own, but the PASA's top cell is
-not assembled yet, so the figures of the chain are schematic figures, and
-the rows of the specification stand in signoff/pending until the PASA is
-laid out and extracted.
+not assembled yet, so the rows of the specification run on the PASA's
+schematic and stand in signoff/pending until the PASA is laid out and
+extracted. A chain of the five cells' extracted netlists under the PASA's
+schematic top meets the gain, peaking and linearity rows at tt, ss 85 C
+and ff -40 C, at 300 kOhm and 2.3 MOhm, and over 30 mismatch samples at tt
+and 1 MOhm (Results).
 
 Chain
 =====
@@ -235,6 +238,14 @@ the reference through two long pfets, crosses an inverter's threshold,
 sized for about 20 us after SHDN falls. No pseudo-resistor is used. Stage B pulls OUTP and OUTN to VSS and opens its
 VDD/2 divider in shutdown. The wake bench, which will measure all this and
 hold csa_out near its level in shutdown, is not built yet.
+
+As drawn, shutdown fails the 1 uA row: the VCASN follower conducts into the
+switch on the XMcn gate for milliseconds after SHDN rises, and the settled
+current at ff -40 C is above 1 uA. In a transient of the PASA's schematic
+with SHDN rising from rest, the supply current at ff -40 C is still 74 uA
+5 ms later (4.4 uA at tt, 0.39 uA at ss 85 C). At the operating point with
+SHDN high it is 10.9 uA at ff -40 C, 8.1 uA of it through the follower
+XMcnf, whose filtered gate sits at 0.48 V.
 
 Stages after the CSA
 ====================
@@ -625,6 +636,42 @@ Over 30 mismatch samples at tt and 1 MOhm the gain lies between 12.26 and
 error under 0.56%, the undershoot under 0.61%, the supply between 0.689 mA
 and 0.788 mA, ENC between 594.9 e- and 613.4 e-, rf_top between
 141.4 kOhm and 144.7 kOhm and the span between 279.3 mV and 279.8 mV.
+
+Chain of the extracted cells
+----------------------------
+
+We ran the pulse bench's deck, as ``signoff sim signoff/pasa.toml pulse``
+writes it, with the PASA's schematic top and the netlists of ``signoff
+extract signoff/pasa.toml csa bias pz shaper_a shaper_b`` in place of the
+five cells, with junction areas and wiring capacitance. Rest is V(OUTP)
+and V(OUTN) before the first pulse, and over the last 1 us of every train
+the outputs move by at most 20 uV.
+
+========== ======== ============== ============== ======= ================
+Corner     Mf       Gain +/-       Peaking +/-    Lin.    Rest OUTP/OUTN
+                    (mV/fC)        (ns)           (%)     (V)
+========== ======== ============== ============== ======= ================
+tt         300 kOhm 12.52/12.53    125.8/125.9    0.29    0.8996/0.8955
+tt         2.3 MOhm 12.38/12.38    125.4/125.2    0.08    0.8978/0.8973
+ss 85 C    300 kOhm 12.60/12.61    124.3/124.2    0.23    0.8998/0.8948
+ss 85 C    2.3 MOhm 12.43/12.43    123.9/123.6    0.29    0.8976/0.8970
+ff -40 C   300 kOhm 12.36/12.36    129.6/129.8    0.63    0.9008/0.8969
+ff -40 C   2.3 MOhm 12.25/12.24    129.2/129.0    0.10    0.8991/0.8986
+========== ======== ============== ============== ======= ================
+
+Over 30 mismatch samples at tt and 1 MOhm (the kit's mismatch switch and
+seeds 1 to 30) the chain gives 12.25 to 12.72 mV/fC, 122.7 ns to 128.6 ns,
+at most 0.52% linearity error, at most 0.80% undershoot and 0.634 mA to
+0.730 mA. The extracted netlist has one instance a finger, so each finger
+draws its own mismatch.
+
+The same deck with the kit's resistors and capacitors both low or both
+high, on the schematic and on this chain, at tt, ss 85 C and ff -40 C,
+misses two rows. The peaking time falls to 88.9 ns to 98.9 ns with both low
+and rises to 150.8 ns to 164.4 ns with both high, against 102 ns to
+138 ns, and with both low at ss 85 C the supply reaches 1.188 mA on the
+schematic and 1.081 mA on the chain. The gain stays between 10.76 and
+14.50 mV/fC and the linearity error under 1.33% at all of them.
 
 The planted faults are each caught: Cf of four units gives 6.46 mV/fC on the
 gain row and -51.6% on csa_gain, and the pole-zero network without Mpz

@@ -2,7 +2,7 @@
 
 ratcsa is a Tcl library of Magic 8.3 layout generators for the SkyWater sky130A process, and the first block built with it: the PASA, the preamplifier and shaping amplifier at the front of a gaseous-detector readout channel. The generators draw multi-finger and interdigitated MOSFETs, current mirrors, common-centroid pairs, cap_mim_m3_1 arrays, res_high_po and res_xhigh_po strings, p+ guard rings and n-well rings straight from the kit's layers, from one table of design rules, and the block's cells are laid out with them, extracted and signed off. doc/ratcsa.rst describes the generators.
 
-The whole chain exists as hand-written schematics: the charge-sensitive preamplifier (CSA), the pole-zero network, the CR stage with its reference replica, the fully differential RC stage and the bias cell. Every cell of the chain is laid out and passes drc, lvs and pex on its own, and the CSA's own rows are met on its extracted netlist; the PASA's top cell, which assembles them, follows. doc/pasa.rst is the datasheet and doc/design_review.rst the project's design review table.
+The whole chain exists as hand-written schematics: the charge-sensitive preamplifier (CSA), the pole-zero network, the CR stage with its reference replica, the fully differential RC stage and the bias cell. Every cell of the chain is laid out and passes drc, lvs and pex on its own, and the CSA's own rows and stage B's common-mode loop are met on their extracted netlists; the PASA's top cell, which assembles them, follows. doc/pasa.rst is the datasheet and doc/design_review.rst the project's design review table.
 
 ## Requirements
 
