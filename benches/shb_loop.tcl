@@ -94,7 +94,8 @@ proc shb_loop::read_loop {path} {
             error "unreadable line in $path: '$line'"
         }
         foreach word $words {
-            if {![string is double -strict $word] || [string match -nocase *n* $word]} {
+            # string is double also takes nan and inf
+            if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $word]} {
                 error "unreadable line in $path: '$line'"
             }
         }

@@ -111,7 +111,7 @@ proc shb_loop_bench::patched_measure {fault run header broken cload} {
     exec patch -s -p1 -d $copy -i [file join $benches::root tests faults $fault.patch]
     set saved $shb_loop::root
     set shb_loop::root $copy
-    set failed [catch {shb_loop::measure $run $header $broken $cload} result options]
+    catch {shb_loop::measure $run $header $broken $cload} result options
     set shb_loop::root $saved
     return -options $options $result
 }
